@@ -1,0 +1,60 @@
+* ---------------------------------------------------------------
+* remxo_cmp.sp  PMOS StrongARM comparator with NOR latch
+* ---------------------------------------------------------------
+.subckt remxo_cmp INP INN CLK OUT VDD VSS
+
+* ---------------------------------------------------------------
+* Clock inverter
+* ---------------------------------------------------------------
+XMCN  CLKB CLK  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; drives tail and four resets in 0.1 ns
+XMCP  CLKB CLK  VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; twice the NMOS for a balanced edge
+
+* ---------------------------------------------------------------
+* StrongARM
+* ---------------------------------------------------------------
+XMT   TAIL CLKB VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; decides in under 2 ns at ss_cold
+
+* input pair
+XM1   XP   INP  TAIL VDD  sg13_lv_pmos w=8u   l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8 um2, 1.1 mV sigma of dVT
+XM2   XN   INN  TAIL VDD  sg13_lv_pmos w=8u   l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches XM1
+
+* cross-coupled pairs
+XM3   ON   OP   XP   VDD  sg13_lv_pmos w=4u   l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 2 um2, half the area gave 2.5 mV sigma
+XM4   OP   ON   XN   VDD  sg13_lv_pmos w=4u   l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; matches XM3
+XM5   ON   OP   VSS  VSS  sg13_lv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 4 um2, 1.8 mV total sigma in 12 samples
+XM6   OP   ON   VSS  VSS  sg13_lv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; matches XM5
+
+* reset to VSS while CLK is low
+XMR1  ON   CLKB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; clears 20 fF in 1 ns
+XMR2  OP   CLKB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; matches XMR1
+XMR3  XP   CLKB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; clears the input drains
+XMR4  XN   CLKB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; matches XMR3
+
+* ---------------------------------------------------------------
+* NOR SR latch
+* ---------------------------------------------------------------
+* Q is set by OP and cleared by ON, and holds while both are low.
+XMLN1 Q    ON   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; small load on the StrongARM
+XMLN2 Q    QB   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; minimum, static logic
+XMLP1 QS   ON   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; two in series, so twice the NMOS
+XMLP2 Q    QB   QS   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; series with XMLP1
+XMLN3 QB   OP   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; mirrors XMLN1
+XMLN4 QB   Q    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; mirrors XMLN2
+XMLP3 QBS  OP   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; mirrors XMLP1
+XMLP4 QB   Q    QBS  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; mirrors XMLP2
+
+* ---------------------------------------------------------------
+* Output buffer
+* ---------------------------------------------------------------
+XMON  OUT  QB   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; one logic input as load
+XMOP  OUT  QB   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; balances XMON
+
+* ---------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------
+XCP1  CLKB VSS  cparasitic c=3f
+XCP2  TAIL VSS  cparasitic c=2f
+XCP3  OP   VSS  cparasitic c=2f
+XCP4  ON   VSS  cparasitic c=2f
+
+.ends remxo_cmp

@@ -1,0 +1,190 @@
+# ---------------------------------------------------------------
+# test_measure.py  tests of the waveform measurements
+# ---------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from remxo import measure
+from remxo.measure import MeasureError
+
+FREQ = 16e6
+PERIOD = 1 / FREQ
+
+
+def sine(amplitude, offset=0.0, periods=20, points=200, phase=0.0):
+    t = np.linspace(0, periods * PERIOD, periods * points + 1)
+    return t, offset + amplitude * np.sin(2 * math.pi * FREQ * t + phase)
+
+
+def square(duty, periods=20, points=400, low=0.0, high=1.2):
+    t = np.linspace(0, periods * PERIOD, periods * points + 1)
+    fraction = (t / PERIOD) % 1.0
+    return t, np.where(fraction < duty, high, low)
+
+
+# ---------------------------------------------------------------
+# Amplitude
+# ---------------------------------------------------------------
+def test_amplitude_of_offset_sine():
+    t, v = sine(0.4, offset=0.35)
+    assert measure.amplitude(t, v, 2 * PERIOD, 18 * PERIOD) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_amplitude_follows_window():
+    t = np.linspace(0, 20 * PERIOD, 4001)
+    envelope = np.where(t < 10 * PERIOD, 0.3, 0.5)
+    v = envelope * np.sin(2 * math.pi * FREQ * t)
+    assert measure.amplitude(t, v, 1 * PERIOD, 9 * PERIOD) == pytest.approx(0.3, rel=1e-3)
+    assert measure.amplitude(t, v, 11 * PERIOD, 19 * PERIOD) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_amplitude_rejects_window_outside():
+    t, v = sine(0.4)
+    with pytest.raises(MeasureError):
+        measure.amplitude(t, v, 0, 30 * PERIOD)
+
+
+def test_amplitude_rejects_nan():
+    t, v = sine(0.4)
+    v[5] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.amplitude(t, v, 0, 10 * PERIOD)
+
+
+# ---------------------------------------------------------------
+# Duty cycle
+# ---------------------------------------------------------------
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.7])
+def test_duty_of_square(duty):
+    t, v = square(duty)
+    assert measure.duty_cycle(t, v, 0.6, 0.5 * PERIOD, 19.5 * PERIOD) == pytest.approx(
+        100 * duty, abs=0.2)
+
+
+def test_duty_of_inverted_square_is_complement():
+    t, v = square(0.3)
+    assert measure.duty_cycle(t, 1.2 - v, 0.6, 0.5 * PERIOD, 19.5 * PERIOD) == pytest.approx(
+        70, abs=0.2)
+
+
+def test_duty_of_sine_at_offset_threshold():
+    t, v = sine(1.0, periods=10, points=2000)
+    # above 0.5 for one third of each period
+    assert measure.duty_cycle(t, v, 0.5, 0, 10 * PERIOD) == pytest.approx(100 / 3, abs=0.1)
+
+
+def test_duty_needs_edges():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(t, np.zeros_like(t), 0.6, 0, 1e-6)
+
+
+def test_frequency_of_sine():
+    t, v = sine(0.2, periods=20)
+    assert measure.frequency(t, v, 0.0, 0, 20 * PERIOD) == pytest.approx(FREQ, rel=1e-4)
+
+
+# ---------------------------------------------------------------
+# Large-signal negative resistance
+# ---------------------------------------------------------------
+def test_rneg_of_resistive_arm():
+    t = np.linspace(0, 20 * PERIOD, 20 * 200 + 1)
+    current = 1e-3 * np.sin(2 * math.pi * FREQ * t)
+    # 120 ohm in phase and a large reactive part, which carries no power
+    voltage = 120 * current + 500 * 1e-3 * np.cos(2 * math.pi * FREQ * t)
+    assert measure.rneg_large_signal(t, voltage, current, PERIOD, 19 * PERIOD) == pytest.approx(
+        120, rel=2e-3)
+
+
+def test_rneg_sign_follows_power():
+    t = np.linspace(0, 20 * PERIOD, 20 * 200 + 1)
+    current = 1e-3 * np.sin(2 * math.pi * FREQ * t)
+    assert measure.rneg_large_signal(t, -80 * current, current, PERIOD, 19 * PERIOD) == pytest.approx(
+        -80, rel=2e-3)
+
+
+def test_rneg_independent_of_amplitude():
+    t = np.linspace(0, 20 * PERIOD, 20 * 200 + 1)
+    small = 2e-4 * np.sin(2 * math.pi * FREQ * t)
+    large = 5 * small
+    first = measure.rneg_large_signal(t, 100 * small, small, PERIOD, 19 * PERIOD)
+    second = measure.rneg_large_signal(t, 100 * large, large, PERIOD, 19 * PERIOD)
+    assert first == pytest.approx(second, rel=1e-6)
+
+
+def test_rneg_needs_whole_periods():
+    t = np.linspace(0, 0.5 * PERIOD, 200)
+    current = 1e-3 * np.sin(2 * math.pi * FREQ * t)
+    with pytest.raises(MeasureError):
+        measure.rneg_large_signal(t, current * 100, current, 0, 0.5 * PERIOD)
+
+
+# ---------------------------------------------------------------
+# No-missing-code margin
+# ---------------------------------------------------------------
+def test_nmc_of_ideal_radix():
+    weights = [1.77 ** k for k in range(10)]
+    # bit 2 is the tightest: (1 + 1 - 1.77) / 1.77
+    assert measure.nmc_margin_pct(weights) == pytest.approx(100 * 0.23 / 1.77, rel=1e-6)
+
+
+def test_nmc_of_binary_is_zero():
+    assert measure.nmc_margin_pct([2 ** k for k in range(8)]) == pytest.approx(0, abs=1e-9)
+
+
+def test_nmc_finds_worst_in_either_place():
+    early = [1.0, 1.9, 3.0, 5.5]
+    late = [1.0, 1.5, 3.0, 6.0]
+    assert measure.nmc_margin_pct(early) == pytest.approx(100 * (2 - 1.9) / 1.9)
+    assert measure.nmc_margin_pct(late) == pytest.approx(100 * (1 + 5.5 - 6.0) / 6.0)
+
+
+def test_nmc_missing_code_is_negative():
+    assert measure.nmc_margin_pct([1.0, 2.5]) == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("weights", [[], [1.0], [1.0, 0.0], [1.0, float("nan")], [1.0, -2.0]])
+def test_nmc_rejects_bad_weights(weights):
+    with pytest.raises(MeasureError):
+        measure.nmc_margin_pct(weights)
+
+
+# ---------------------------------------------------------------
+# wrdata files
+# ---------------------------------------------------------------
+def test_read_wrdata_paired(tmp_path):
+    path = tmp_path / "paired.txt"
+    path.write_text("0 1 0 5\n1e-9 2 1e-9 6\n2e-9 3 2e-9 7\n")
+    t, columns = measure.read_wrdata(path)
+    assert list(t) == [0, 1e-9, 2e-9]
+    assert [list(column) for column in columns] == [[1, 2, 3], [5, 6, 7]]
+
+
+def test_read_wrdata_single_scale_with_header(tmp_path):
+    path = tmp_path / "single.txt"
+    path.write_text("time v(a) v(b)\n0 1 5\n1e-9 2 6\n")
+    t, columns = measure.read_wrdata(path)
+    assert [list(column) for column in columns] == [[1, 2], [5, 6]]
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n1e-9 x\n", "0 1 2\n1e-9 2\n", "1e-9 1\n0 2\n", "0 nan\n1 2\n"])
+def test_read_wrdata_rejects_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_merges_breakpoint_repeats(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text("0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    t, columns = measure.read_wrdata(path)
+    assert list(t) == [0, 1e-9, 2e-9]
+    assert list(columns[0]) == [1, 3, 4]
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "absent.txt")
