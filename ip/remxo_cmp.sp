@@ -12,20 +12,20 @@ XMCP  CLKB CLK  VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=
 * ---------------------------------------------------------------
 * StrongARM
 * ---------------------------------------------------------------
-XMT   TAIL CLKB VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; decides in under 2 ns at ss_cold
+XMT   TAIL CLKB VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; minimum L, 16 um of input pair decides in ns
 
 * input pair
-XM1   XP   INP  TAIL VDD  sg13_lv_pmos w=8u   l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8 um2, 1.1 mV sigma of dVT
-XM2   XN   INN  TAIL VDD  sg13_lv_pmos w=8u   l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches XM1
+XM1   XP   INP  TAIL VDD  sg13_lv_pmos w=16u  l=1u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 16 um2 by width, since a longer L raised the latch share
+XM2   XN   INN  TAIL VDD  sg13_lv_pmos w=16u  l=1u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matches XM1
 
 * cross-coupled pairs
-XM3   ON   OP   XP   VDD  sg13_lv_pmos w=4u   l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 2 um2, half the area gave 2.5 mV sigma
-XM4   OP   ON   XN   VDD  sg13_lv_pmos w=4u   l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; matches XM3
-XM5   ON   OP   VSS  VSS  sg13_lv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 4 um2, 1.8 mV total sigma in 12 samples
-XM6   OP   ON   VSS  VSS  sg13_lv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; matches XM5
+XM3   ON   OP   XP   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 4 um2, total sigma 1.2 mV against 1.8 mV at 2 um2
+XM4   OP   ON   XN   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; matches XM3
+XM5   ON   OP   VSS  VSS  sg13_lv_nmos w=8u   l=1u    ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 8 um2 by width, L of 2 um raised the offset
+XM6   OP   ON   VSS  VSS  sg13_lv_nmos w=8u   l=1u    ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; matches XM5
 
 * reset to VSS while CLK is low
-XMR1  ON   CLKB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; clears 20 fF in 1 ns
+XMR1  ON   CLKB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; minimum, 500 ns to clear the outputs
 XMR2  OP   CLKB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; matches XMR1
 XMR3  XP   CLKB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; clears the input drains
 XMR4  XN   CLKB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; matches XMR3

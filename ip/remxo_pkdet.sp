@@ -6,9 +6,9 @@
 * ---------------------------------------------------------------
 * Bias from the 2 uA mirror sink
 * ---------------------------------------------------------------
-XMPD  IPK  IPK  VDD  VDD  sg13_lv_pmos w=1u   l=4u    ng=1 m=8 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; 250 nA a unit, IPK at 0.6 V with 1.08 V supply
+XMPD  IPK  IPK  VDD  VDD  sg13_lv_pmos w=1u   l=4u    ng=1 m=8 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; 250 nA a unit, IPK at 0.53 V at ss_cold
 XMPB  NB   IPK  VDD  VDD  sg13_lv_pmos w=1u   l=4u    ng=1 m=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; one eighth of IPK feeds the sink diode
-XMND  NB   NB   VSS  VSS  sg13_lv_nmos w=1u   l=8u    ng=1 m=5 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; five sink units, 50 nA each
+XMND  NB   NB   VSS  VSS  sg13_lv_nmos w=1u   l=8u    ng=1 m=5 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; five sink units, about 58 nA each
 
 * ---------------------------------------------------------------
 * Coupling and gate bias
@@ -24,9 +24,9 @@ XRD2  PKIN VSS  VSS  rhigh w=0.5u l=180.4u b=0                                  
 * ---------------------------------------------------------------
 * Peak follower
 * ---------------------------------------------------------------
-XMF   VDD  PKIN VPK  VSS  sg13_lv_nmos w=8u   l=1u    ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion at the 0.4 uA peak, 2 mV sigma of dVT
-XMNS  VPK  NB   VSS  VSS  sg13_lv_nmos w=1u   l=8u    ng=1 m=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; 50 nA droops 1.6 mV a cycle on C_H
-XCHP  VPK  VSS  cap_cmim w=36.51u l=36.51u                                                            ; 2 pF hold
+XMF   VDD  PKIN VPK  VSS  sg13_lv_nmos w=8u   l=1u    ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion at the 0.5 uA peak, 2 mV sigma of dVT
+XMNS  VPK  NB   VSS  VSS  sg13_lv_nmos w=1u   l=8u    ng=1 m=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; one unit, 1.8 mV droop a cycle on C_H
+XCHP  VPK  VSS  cap_cmim w=36.51u l=36.51u                                                            ; 2 pF, 0.9 us recovery against kickback
 
 * ---------------------------------------------------------------
 * Replica at nine times the current density
