@@ -5,8 +5,8 @@
 """Whole-circuit command bench, run by signoff once a corner.
 
 The longest runs are the two whole-circuit runs with the logic, 8 us of
-simulated time each at a step of at most 1 ns, which took about 15,000
-steps at tt. The bench makes 19 ngspice runs in all.
+simulated time each at a step of at most 1 ns, which took 11,900 to 12,500
+steps at the three corners. The bench makes 19 ngspice runs in all.
 """
 import math
 import os
