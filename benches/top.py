@@ -232,17 +232,16 @@ def threshold_staircase(levels, gate_dc):
         ".end", ""])
     simulate(name, body, [])
     t, (cmp, clk, _) = waveform(name, 3)
-    falls = measure.crossings(t, clk, VDD / 2, rising=False)
+    falls, samples = measure.sample_at_edges(t, cmp, clk, VDD / 2)
     reads = []
     for index in range(len(levels)):
         end = settle + (index + 1) * hold
-        inside = falls[(falls > end - hold + 0.5e-6) & (falls < end)]
+        inside = samples[(falls > end - hold + 0.5e-6) & (falls < end)]
         if inside.size == 0:
             raise BenchError(f"{name}: no clock edge at level {index}")
-        level = float(measure.np.interp(inside[-1], t, cmp))
-        if 0.2 * VDD < level < 0.8 * VDD:
+        if 0.2 * VDD < inside[-1] < 0.8 * VDD:
             raise BenchError(f"{name}: comparator output undecided at level {index}")
-        reads.append(level > VDD / 2)
+        reads.append(bool(inside[-1] > VDD / 2))
     return reads
 
 
@@ -385,19 +384,17 @@ def crystal_run(code, kick, logic=False):
 
 def logic_reads(t, cmp, clk, codes):
     """Comparator level and code at each falling clock edge after reset."""
-    falls = measure.crossings(t, clk, VDD / 2, rising=False)
-    falls = falls[falls > (RESET_US + LOGIC_LATENCY_US) * 1e-6]
+    after = (RESET_US + LOGIC_LATENCY_US) * 1e-6
+    falls, levels = measure.sample_at_edges(t, cmp, clk, VDD / 2, t_after=after)
     if falls.size < 3:
         raise BenchError("fewer than three clock edges after reset")
-    reads, values = [], []
-    for edge in falls:
-        reads.append(float(measure.np.interp(edge, t, cmp)) > VDD / 2)
-        value = 0
-        for bit in range(BITS):
-            if float(measure.np.interp(edge, t, codes[bit])) > VDD / 2:
-                value |= 1 << bit
-        values.append(value)
-    return reads, values
+    values = [0] * falls.size
+    for bit in range(BITS):
+        _, bits = measure.sample_at_edges(t, codes[bit], clk, VDD / 2, t_after=after)
+        for index, level in enumerate(bits):
+            if level > VDD / 2:
+                values[index] |= 1 << bit
+    return [bool(level > VDD / 2) for level in levels], values
 
 
 def logic_errors(below, above):
@@ -461,12 +458,9 @@ def main():
     print(f"cmp_errors = {errors}")
 
     # balance amplitude, only when every condition holds
-    # A current-limited core's fundamental transconductance falls about as
-    # 1/A, so 1/Rneg is interpolated linearly in amplitude.
     if errors == 0 and growth > 0 and decay > 0:
-        span = 1 / above["rneg"] - 1 / below["rneg"]
-        share = (1 / ESR - 1 / below["rneg"]) / span
-        balance = below["gate"] + share * (above["gate"] - below["gate"])
+        balance = measure.balance_amplitude((below["gate"], below["rneg"]),
+                                            (above["gate"], above["rneg"]), ESR)
         print(f"amp_mv = {balance * 1e3:.2f}")
     else:
         print("note: amp_mv is not given, because a condition of the whole circuit failed")

@@ -170,3 +170,37 @@ def nmc_margin_pct(weights):
             margins.append((values[0] + lower - weight) / weight)
         lower += weight
     return 100.0 * min(margins)
+
+
+def sample_at_edges(t, value, clock, threshold, t_after=None, rising=False):
+    """Value at each clock edge (falling unless rising), after t_after."""
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if not (t.shape == value.shape == clock.shape) or t.ndim != 1:
+        raise MeasureError("time, value and clock differ in shape")
+    if not (np.all(np.isfinite(value)) and np.all(np.isfinite(clock))):
+        raise MeasureError("waveform holds nan or inf")
+    edges = crossings(t, clock, threshold, rising=rising)
+    if t_after is not None:
+        edges = edges[edges > t_after]
+    return edges, np.interp(edges, t, value)
+
+
+def balance_amplitude(first, second, esr):
+    """Amplitude at which the large-signal negative resistance equals esr.
+
+    first and second are (amplitude, resistance) pairs on either side of
+    the balance. A current-limited core's fundamental transconductance falls
+    about as 1/A, so 1/R is interpolated linearly in amplitude.
+    """
+    (a_one, r_one), (a_two, r_two) = first, second
+    values = (a_one, r_one, a_two, r_two, esr)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("amplitudes and resistances must be finite")
+    if min(r_one, r_two, esr) <= 0 or a_one == a_two:
+        raise MeasureError("resistances must be positive and amplitudes distinct")
+    if (r_one - esr) * (r_two - esr) > 0:
+        raise MeasureError("the two points do not bracket the balance")
+    share = (1 / esr - 1 / r_one) / (1 / r_two - 1 / r_one)
+    return a_one + share * (a_two - a_one)

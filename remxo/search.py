@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------
-# search.py  successive approximation and threshold bisection
+# search.py  successive approximation over the ladder code
 # ---------------------------------------------------------------
 def sar_search(above, bits):
     """Successive approximation, MSB first, over a sub-binary ladder code.
@@ -22,26 +22,3 @@ def sar_search(above, bits):
             code = trial
     return code, trials
 
-
-def bisect_threshold(above, low, high, steps):
-    """Bisection for the level at which above(level) turns true.
-
-    above(low) must be false and above(high) true. Returns the midpoint of
-    the last bracket and the list of (level, answer) trials.
-    """
-    if not low < high:
-        raise ValueError("the bracket must rise")
-    if steps < 1:
-        raise ValueError("at least one step is needed")
-    trials = []
-    for _ in range(steps):
-        middle = (low + high) / 2
-        answer = above(middle)
-        if answer not in (True, False):
-            raise ValueError(f"level {middle}: answer {answer!r} is not a decision")
-        trials.append((middle, answer))
-        if answer:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2, trials

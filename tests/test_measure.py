@@ -188,3 +188,56 @@ def test_read_wrdata_merges_breakpoint_repeats(tmp_path):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# ---------------------------------------------------------------
+# Clock-edge sampling
+# ---------------------------------------------------------------
+def test_samples_follow_falling_edges():
+    t = np.linspace(0, 4e-6, 4001)
+    clock = np.where((t % 1e-6) < 0.5e-6, 1.2, 0.0)
+    value = t * 1e6
+    edges, samples = measure.sample_at_edges(t, value, clock, 0.6)
+    assert list(np.round(edges * 1e6, 2)) == [0.5, 1.5, 2.5, 3.5]
+    assert list(np.round(samples, 2)) == [0.5, 1.5, 2.5, 3.5]
+    rises, _ = measure.sample_at_edges(t, value, clock, 0.6, rising=True)
+    assert list(np.round(rises * 1e6, 2)) == [1.0, 2.0, 3.0, 4.0]
+
+
+def test_samples_after_a_time():
+    t = np.linspace(0, 4e-6, 4001)
+    clock = np.where((t % 1e-6) < 0.5e-6, 1.2, 0.0)
+    edges, _ = measure.sample_at_edges(t, t, clock, 0.6, t_after=2e-6)
+    assert list(np.round(edges * 1e6, 2)) == [2.5, 3.5]
+
+
+def test_samples_reject_nan():
+    t = np.linspace(0, 1e-6, 11)
+    clock = np.zeros_like(t)
+    clock[3] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.sample_at_edges(t, t, clock, 0.6)
+
+
+# ---------------------------------------------------------------
+# Balance amplitude
+# ---------------------------------------------------------------
+def test_balance_of_inverse_law():
+    # R = 32 / A puts the balance at 80 ohm at exactly 0.4 V
+    low, high = (0.32, 32 / 0.32), (0.48, 32 / 0.48)
+    assert measure.balance_amplitude(low, high, 80) == pytest.approx(0.4, rel=1e-9)
+    assert measure.balance_amplitude(high, low, 80) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_balance_moves_with_esr():
+    low, high = (0.32, 100.0), (0.48, 66.0)
+    assert measure.balance_amplitude(low, high, 70) > measure.balance_amplitude(low, high, 90)
+
+
+@pytest.mark.parametrize("first, second", [((0.3, 90.0), (0.5, 85.0)),
+                                           ((0.3, 70.0), (0.5, 60.0)),
+                                           ((0.3, float("nan")), (0.5, 60.0)),
+                                           ((0.4, 90.0), (0.4, 70.0))])
+def test_balance_rejects_bad_points(first, second):
+    with pytest.raises(MeasureError):
+        measure.balance_amplitude(first, second, 80)

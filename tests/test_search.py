@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------
 import pytest
 
-from remxo.search import bisect_threshold, sar_search
+from remxo.search import sar_search
 
 RADIX = 1.77
 WEIGHTS = [RADIX ** k for k in range(10)]
@@ -42,18 +42,3 @@ def test_sar_rejects_non_decision():
     with pytest.raises(ValueError):
         sar_search(lambda trial: None, 3)
 
-
-def test_bisect_finds_threshold():
-    found, trials = bisect_threshold(lambda value: value > 0.412, 0.2, 0.6, 12)
-    assert found == pytest.approx(0.412, abs=0.4 / 2 ** 12)
-    assert len(trials) == 12
-
-
-def test_bisect_inverted_decision_goes_wrong_way():
-    found, _ = bisect_threshold(lambda value: value < 0.412, 0.2, 0.6, 12)
-    assert found == pytest.approx(0.2, abs=1e-3)
-
-
-def test_bisect_rejects_bad_bracket():
-    with pytest.raises(ValueError):
-        bisect_threshold(lambda value: True, 0.6, 0.2, 4)
