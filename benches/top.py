@@ -15,6 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from remxo import measure               # noqa: E402
@@ -390,8 +392,7 @@ def logic_reads(t, cmp, clk, codes):
         raise BenchError("fewer than three clock edges after reset")
     values = [0] * falls.size
     for bit in range(BITS):
-        _, bits = measure.sample_at_edges(t, codes[bit], clk, VDD / 2, t_after=after)
-        for index, level in enumerate(bits):
+        for index, level in enumerate(np.interp(falls, t, codes[bit])):
             if level > VDD / 2:
                 values[index] |= 1 << bit
     return [bool(level > VDD / 2) for level in levels], values
