@@ -145,10 +145,4 @@ XT1A    T1A    PSUM   NT1    VSS sg13_lv_nmos w=14u l=1.4u ng=1 as=4.76p ad=4.76
 XT1B    T1B    PSUM   T1A    VSS sg13_lv_nmos w=14u l=1.4u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; unit, dummy 3M branch
 XT1C    VDD    PSUM   T1B    VSS sg13_lv_nmos w=14u l=1.4u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; unit, dummy 3M branch, always dumped
 
-* ---------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------
-XCW1    PSUM   VSS    cparasitic c=20f ; out rail along 10 stages
-XCW2    VDD    VSS    cparasitic c=20f ; dump rail along 10 stages
-XCW3    IN_LAD VSS    cparasitic c=5f  ; input to mirror
 .ends remxo_ladder

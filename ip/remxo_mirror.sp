@@ -26,10 +26,4 @@ XN4     IBS    IREF   VSS    VSS  sg13_lv_nmos w=1u l=4u ng=1  as=0.34p ad=0.34p
 XP0     PSUM   PSUM   VDD    VDD  sg13_lv_pmos w=160u l=0.5u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u ; weak inversion keeps PSUM high at ss_cold
 XP1     XO     PSUM   VDD    VDD  sg13_lv_pmos w=640u l=0.5u ng=64 as=112.2p ad=108.8p ps=682.4u pd=661.8u ; four times XP0, saturated up to XO = 0.85 V
 
-* ---------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------
-XCW1    PSUM   VSS    cparasitic c=10f ; gate line to XO source
-XCW2    IREF   VSS    cparasitic c=10f ; gate line along the sinks
-XCW3    XO     VSS    cparasitic c=10f ; drain strap to the core
 .ends remxo_mirror
