@@ -33,7 +33,7 @@ XCHP  inp 0 cap_cmim w=36.5u l=36.5u
 * ---------------------------------------------------------------
 * Device and load
 * ---------------------------------------------------------------
-XDUT  inp inn clk out vddc 0 remxo_cmp
+XDUT  inp inn clk vddc out vddc 0 remxo_cmp
 XBOUT out_buf out vddl 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------

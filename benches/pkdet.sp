@@ -37,7 +37,7 @@ XBCLK clk clk_src vddl 0 sg13g2_buf_1
 * Devices and load
 * ---------------------------------------------------------------
 XPK   xi vref ipk vpk vrep vdda 0 remxo_pkdet
-XCMP  vpk vrep clk out vdda 0 remxo_cmp
+XCMP  vpk vrep clk vdda out vdda 0 remxo_cmp
 XBOUT out_buf out vddl 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------

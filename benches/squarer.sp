@@ -18,7 +18,7 @@ VDD   vdd   0 PWL(0 0 {t_ramp} {vdd})
 VDDB  vddb  0 PWL(0 0 {t_ramp} {vdd})
 VIN   xs    0 SIN({vin_dc} {vin_pk} {f_xtal} {t_sine})
 RS    xs    xi 1k
-XDUT  xi    out vdd 0 remxo_squarer
+XDUT  xi    out vdd vdd 0 remxo_squarer
 XB    y     out vddb 0 sg13g2_buf_1
 CY    y     0  10f
 
@@ -29,7 +29,7 @@ CY    y     0  10f
 * signal at the far end of R_F.
 VDDL  vddl  0 {vdd}
 VINL  xil   0 {vin_dc}
-XLOOP xil   outl yl fl vddl 0 remxo_squarer_loop
+XLOOP xil   outl yl fl vddl vddl 0 remxo_squarer_loop
 XBL   ybl   outl vddl 0 sg13g2_buf_1
 LB    yl    fl 1g
 CB    fl    inj 1

@@ -1,13 +1,17 @@
 * ---------------------------------------------------------------
 * remxo_cmp.sp  PMOS StrongARM comparator with NOR latch
 * ---------------------------------------------------------------
-.subckt remxo_cmp INP INN CLK OUT VDD VSS
+.subckt remxo_cmp INP INN CLK EN OUT VDD VSS
 
 * ---------------------------------------------------------------
-* Clock inverter
+* Clock gate
 * ---------------------------------------------------------------
-XMCN  CLKB CLK  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; drives tail and four resets in 0.1 ns
+* CLKB is NAND(CLK, EN). With EN low it stays high, which holds the
+* StrongARM in reset and the latch in its state while CLK runs on.
+XMCN  CLKB CLK  CLKN VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.34p ps=4.68u  pd=2.34u  ; two in series, twice the inverter's 1 um for the same edge
+XMEN  CLKN EN   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.34p ad=0.68p ps=2.34u  pd=4.68u  ; series with XMCN
 XMCP  CLKB CLK  VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; twice the NMOS for a balanced edge
+XMEP  CLKB EN   VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; holds CLKB high with EN low, switches only with EN
 
 * ---------------------------------------------------------------
 * StrongARM

@@ -7,11 +7,15 @@
 * ---------------------------------------------------------------
 * F is the far end of R_F. The cell ties F to Y, and the stability
 * bench breaks the loop there.
-.subckt remxo_squarer_loop IN OUT Y F VDD VSS
+.subckt remxo_squarer_loop IN OUT Y F EN VDD VSS
 
 * input coupling and self-bias
 XC1  IN A     cap_cmim w=12.9u l=12.9u                                       ; 250 fF, passes 210 of 320 mV to A and loads XI with about 70 fF
 XR1  F  A VSS rhigh    w=0.5u  l=1840u b=0                                   ; 5 MOhm, loop phase margin 53 deg at ss_cold, 60 deg at tt
+
+* With EN low A is pulled to VDD, so every stage sits at a rail and only
+* R_F carries 0.24 uA.
+XM7  A  EN VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, so its leakage moves A by under 1 mV through R_F
 
 * self-biased stage
 XM1  Y  A VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 9 uA at the trip point and loop gain 49 at tt, L=1u for gain
@@ -36,6 +40,6 @@ XCP4 OUT VSS cparasitic c=2f
 * ---------------------------------------------------------------
 * Squarer
 * ---------------------------------------------------------------
-.subckt remxo_squarer IN OUT VDD VSS
-X1 IN OUT Y Y VDD VSS remxo_squarer_loop
+.subckt remxo_squarer IN OUT EN VDD VSS
+X1 IN OUT Y Y EN VDD VSS remxo_squarer_loop
 .ends remxo_squarer

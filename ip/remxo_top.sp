@@ -13,8 +13,8 @@ xmirror  IREF EN PSUM IN_LAD IPK IBS XO VDD VSS remxo_mirror
 xladder  CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 +        PSUM IN_LAD VDD VSS remxo_ladder
 xpkdet   XI VREF IPK VPK VREP VDD VSS remxo_pkdet
-xcmp     VPK VREP CLK CMP VDD VSS remxo_cmp
-xsquarer XI CLK_OUT VDD VSS remxo_squarer
+xcmp     VPK VREP CLK EN CMP VDD VSS remxo_cmp
+xsquarer XI CLK_OUT EN VDD VSS remxo_squarer
 
 * ---------------------------------------------------------------
 * Wire loads between blocks
