@@ -4,9 +4,11 @@
 # ---------------------------------------------------------------
 """Whole-circuit command bench, run by signoff once a corner.
 
-The longest runs are the two whole-circuit runs with the logic, 8 us of
-simulated time each at a step of at most 1 ns, which took 11,900 to 12,500
-steps at the three corners. The bench makes 19 ngspice runs in all.
+Every trial after the first starts from the settled state of an earlier
+one (.ic on every node of core, mirror and ladder), so the servo only has
+to follow one code step. XO's DC is printed for each window, and a window
+counts as settled when XO's DC over it lies within SETTLED_MV of the level
+that the first, long run settled to.
 """
 import math
 import os
@@ -32,6 +34,7 @@ C_SHUNT      = 3e-12
 C_LOAD       = 10e-12
 F_SERIES     = 1 / (2 * math.pi * math.sqrt(L_MOTIONAL * C_MOTIONAL))
 F_LOADED     = F_SERIES * (1 + C_MOTIONAL / (2 * (C_SHUNT + C_LOAD)))
+PERIOD       = 1 / F_LOADED
 BITS         = 10
 VREF         = 0.8
 IREF         = 10e-6
@@ -49,9 +52,10 @@ STAIR_LEVELS      = 8
 STAIR_SETTLE_US   = 3
 STAIR_US          = 2
 STEP_NS           = 1.0
+SETTLE_US         = 40
 TRIAL_US          = 6
 TRIAL_RAMP_US     = 1.5
-TRIAL_WINDOW_US   = 3
+TRIAL_WINDOW_US   = 2.5
 TRIAL_STEP_NS     = 2.0
 CRYSTAL_US        = 10
 CRYSTAL_WINDOW_US = 4
@@ -59,6 +63,20 @@ CRYSTAL_STEP_NS   = 1.0
 LOGIC_US          = 8
 RESET_US          = 1
 LOGIC_LATENCY_US  = 4
+OFF_US            = 4
+OFF_WINDOW_US     = 1
+
+# a window is settled when XO's DC is this close to the long run's level
+SETTLED_MV = 25
+
+# nodes whose settled state carries from one run to the next
+STATE_PREFIXES = ("xtop.xcore.", "xtop.xmirror.", "xtop.xladder.")
+STATE_NODES    = ("xi", "xo", "xtop.psum", "xtop.in_lad", "xtop.ibs")
+
+# The ladder's switch drivers follow the code sources, and forcing their
+# old levels against the logic's first edges stopped a run with
+# "timestep too small", so they start from the operating point.
+STATE_SKIP     = re.compile(r"xtop\.xladder\.[pq]\d+$")
 
 ROOT    = Path(__file__).resolve().parent.parent
 RUN     = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "top"))
@@ -99,8 +117,8 @@ def deck_head(title, method="gear"):
         ""])
 
 
-def simulate(name, body, figures):
-    """Write and run one deck, return the echoed figures it names."""
+def simulate(name, body):
+    """Write and run one deck, return its log text."""
     deck = RUN / f"{name}.sp"
     log = RUN / f"{name}.log"
     deck.write_text(body)
@@ -114,6 +132,12 @@ def simulate(name, body, figures):
     for word in FAILURES:
         if word in lowered:
             raise BenchError(f"{name}: ngspice reported '{word}', see {log}")
+    RUNS.append(name)
+    return text
+
+
+def echoed(name, text, figures):
+    """The figures that a run echoed as 'name = number'."""
     values = {}
     for line in text.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
@@ -121,8 +145,7 @@ def simulate(name, body, figures):
             values[match.group(1)] = float(match.group(2))
     missing = [figure for figure in figures if figure not in values]
     if missing:
-        raise BenchError(f"{name}: no value for {', '.join(missing)}, see {log}")
-    RUNS.append(name)
+        raise BenchError(f"{name}: no value for {', '.join(missing)}")
     return values
 
 
@@ -137,23 +160,72 @@ RUNS = []
 
 
 # ---------------------------------------------------------------
+# Settled state carried between runs
+# ---------------------------------------------------------------
+def state_nodes():
+    """Nodes of core, mirror and ladder, read from one operating point."""
+    name = f"nodes_{len(RUNS):02d}"
+    body = deck_head("node list") + supplies() + code_sources(0) + trial_instance() + "\n".join([
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+        ".end", ""])
+    text = simulate(name, body)
+    nodes = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*([\w.]+)\s*=\s*[-+0-9.eE]+\s*$", line)
+        if not match:
+            continue
+        node = match.group(1).lower()
+        if STATE_SKIP.match(node):
+            continue
+        if node in STATE_NODES or node.startswith(STATE_PREFIXES):
+            nodes.append(node)
+    if "xi" not in nodes or "xo" not in nodes or len(nodes) < 10:
+        raise BenchError(f"{name}: the node list holds {len(nodes)} nodes")
+    return nodes
+
+
+def state_measures(nodes, stop):
+    """Control lines that echo each node's mean over the last period."""
+    lines = []
+    for index, node in enumerate(nodes):
+        lines.append(f"meas tran state{index} avg v({node}) from={stop - PERIOD:.12g} to={stop:.12g}")
+        lines.append(f'echo "state{index} = $&state{index}"')
+    return lines
+
+
+def read_state(name, text, nodes):
+    values = echoed(name, text, [f"state{index}" for index in range(len(nodes))])
+    return {node: values[f"state{index}"] for index, node in enumerate(nodes)}
+
+
+def initial_conditions(state):
+    return "".join(f".ic v({node})={value:.9g}\n" for node, value in state.items())
+
+
+# ---------------------------------------------------------------
 # Bench pieces
 # ---------------------------------------------------------------
-def supplies():
+def supplies(enable=True):
+    """Macro supply VDD apart from the bench's logic supply VDDL."""
     return "\n".join([
         f"VDD     vdd      0        dc {VDD}",
+        f"VDDL    vddl     0        dc {VDD}",
         "VSS     vss      0        dc 0",
-        f"IREF    vdd      iref     dc {IREF}",
-        "RIREF   vdd      iref     10meg",
+        f"VIREF   iref_sup 0        dc {VDD}",
+        f"IREF    iref_sup iref     dc {IREF}",
+        "RIREF   iref_sup iref     10meg",
         f"VREFS   vref_src 0        dc {VREF}",
         "RVREF   vref_src vref     10k",
-        "VENS    en_src   0        dc {vdd}".replace("{vdd}", str(VDD)),
+        f"VENS    en_src   0        dc {VDD if enable else 0}",
         "REN     en_src   en       1k",
         f"VCLKS   clk_src  0        pulse(0 {VDD} {CLK_PERIOD / 2} 1n 1n "
         f"{CLK_PERIOD / 2 - 1e-9} {CLK_PERIOD})",
-        "XBCLK   clk      clk_src  vdd vss sg13g2_buf_1",
-        "XBOUT   clk_buf  clk_out  vdd vss sg13g2_buf_1",
-        "XBCMP   cmp_buf  cmp      vdd vss sg13g2_buf_1",
+        "XBCLK   clk      clk_src  vddl vss sg13g2_buf_1",
+        "XBOUT   clk_buf  clk_out  vddl vss sg13g2_buf_1",
+        "XBCMP   cmp_buf  cmp      vddl vss sg13g2_buf_1",
         ""])
 
 
@@ -166,31 +238,30 @@ def code_sources(code):
     return "\n".join(lines) + "\n"
 
 
+def codes():
+    return " ".join(f"code{bit}" for bit in reversed(range(BITS)))
+
+
 def top_instance():
-    codes = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
-    return (f"XTOP xi xo iref vref clk en {codes} cmp clk_out vdd vss remxo_top\n")
+    return f"XTOP xi xo iref vref clk en {codes()} cmp clk_out vdd vss remxo_top\n"
 
 
-def core_instances():
-    """The blocks that set the core: core, mirror and ladder."""
-    codes = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
+def trial_instance():
+    """Core, mirror and ladder under the instance names of remxo_top.
+
+    The detector's bias sink is loaded by a resistor in place of the
+    detector, and the comparator and squarer are left out, because their
+    fast edges hold the time step down.
+    """
+    ports = " ".join(f"CODE{bit}" for bit in reversed(range(BITS)))
     return "\n".join([
-        "XCORE xi xo vref ibs vdd vss remxo_core",
-        "XMIR  iref en psum in_lad ipk ibs xo vdd vss remxo_mirror",
-        f"XLAD  {codes} psum in_lad vdd vss remxo_ladder",
-        "XPK   vdd ipk vss rhigh w=0.5u l=20u b=0",
-        ""])
-
-
-def crystal(start_volts):
-    """Crystal with a series step that starts the motional current."""
-    return "\n".join([
-        f"CSHUNT  xi   xo   {C_SHUNT}",
-        "VARM    xi   xa   dc 0",
-        f"RM      xa   xm1  {ESR}",
-        f"LM      xm1  xm2  {L_MOTIONAL}",
-        f"CM      xm2  xm3  {C_MOTIONAL}",
-        f"VKICK   xm3  xo   pwl(0 0 2n {start_volts})",
+        f".subckt remxo_trial XI XO IREF VREF EN {ports} VDD VSS",
+        "xcore   XI XO VREF IBS VDD VSS remxo_core",
+        "xmirror IREF EN PSUM IN_LAD IPK IBS XO VDD VSS remxo_mirror",
+        f"xladder {ports} PSUM IN_LAD VDD VSS remxo_ladder",
+        "xipk    VDD IPK VSS rhigh w=0.5u l=20u b=0",
+        ".ends remxo_trial",
+        f"XTOP xi xo iref vref en {codes()} vdd vss remxo_trial",
         ""])
 
 
@@ -232,7 +303,7 @@ def threshold_staircase(levels, gate_dc):
         f"wrdata {name}.txt v(cmp) v(clk) v(envelope)",
         ".endc",
         ".end", ""])
-    simulate(name, body, [])
+    simulate(name, body)
     t, (cmp, clk, _) = waveform(name, 3)
     falls, samples = measure.sample_at_edges(t, cmp, clk, VDD / 2)
     reads = []
@@ -269,36 +340,68 @@ def threshold_amplitude(gate_dc):
 
 
 # ---------------------------------------------------------------
+# Settled levels of a window
+# ---------------------------------------------------------------
+def window_levels(t, xi, xo, stop, length):
+    """XI's and XO's DC over the window and XO's DC over the one before."""
+    start = stop - length
+    return {
+        "xi_dc": measure.dc_level(t, xi, start, stop, PERIOD),
+        "xo_dc": measure.dc_level(t, xo, start, stop, PERIOD),
+        "xo_before": measure.dc_level(t, xo, start - length, start, PERIOD),
+    }
+
+
+# ---------------------------------------------------------------
 # Large-signal negative resistance with a sinusoidal motional current
 # ---------------------------------------------------------------
-def rneg_trial(code, drive):
-    """Core, mirror and ladder at code, the motional arm a ramped sine current.
+def rneg_trial(code, drive, nodes, state=None):
+    """Core, mirror and ladder at code, the motional arm a sine current.
 
     At the crystal's Q the motional current is a pure sine, so the arm is
     driven as one and the power that the core returns to it is measured
-    once the bias has followed the ramp.
+    once the bias has followed. A cold trial ramps the drive in from the
+    operating point and runs SETTLE_US; a warm one starts from state at
+    full drive and runs TRIAL_US. The drive is a cosine, which starts the
+    capacitor voltages at their mean.
     """
     name = f"trial_{len(RUNS):02d}"
-    stop = TRIAL_US * 1e-6
-    start = stop - TRIAL_WINDOW_US * 1e-6
-    body = deck_head("large-signal trial") + supplies() + code_sources(code) + core_instances() + "\n".join([
+    stop = (SETTLE_US if state is None else TRIAL_US) * 1e-6
+    length = TRIAL_WINDOW_US * 1e-6
+    start = stop - length
+    if state is None:
+        arm = f"{drive} * min(time / {TRIAL_RAMP_US * 1e-6}, 1) * cos(2 * pi * {F_LOADED} * time)"
+        warm = ""
+    else:
+        arm = f"{drive} * cos(2 * pi * {F_LOADED} * time)"
+        warm = initial_conditions(state)
+    body = deck_head("large-signal trial") + supplies() + code_sources(code) + trial_instance() + warm + "\n".join([
         f"CSHUNT xi xo {C_SHUNT}",
-        f"BARM   xi xo i = {drive} * min(time / {TRIAL_RAMP_US * 1e-6}, 1) * sin(2 * pi * {F_LOADED} * time)",
-        ".save v(xi) v(xo) i(vdd)",
+        f"BARM   xi xo i = {arm}",
         ".control",
-        f"tran 1n {stop:.9g} 0 {TRIAL_STEP_NS}n",
+        f"tran 1n {stop:.9g} {start - length:.9g} {TRIAL_STEP_NS}n",
         f"meas tran idd avg i(vdd) from={start:.9g} to={stop:.9g}",
         "echo \"idd = $&idd\"",
-        f"let arm = {drive} * sin(2 * pi * {F_LOADED} * time)",
+        *state_measures(nodes, stop),
+        f"let arm = {drive} * cos(2 * pi * {F_LOADED} * time)",
         f"wrdata {name}.txt v(xi) v(xo) arm",
         ".endc",
         ".end", ""])
-    values = simulate(name, body, ["idd"])
-    t, (xi, xo, arm) = waveform(name, 3)
-    rneg = measure.rneg_large_signal(t, xi - xo, arm, start, stop)
-    gate = measure.amplitude(t, xi, start, stop)
-    print(f"note: trial code {code:4d}: {rneg:7.2f} ohm at {gate * 1e3:6.1f} mV")
-    return rneg, gate
+    text = simulate(name, body)
+    values = echoed(name, text, ["idd"])
+    t, (xi, xo, arm_current) = waveform(name, 3)
+    result = window_levels(t, xi, xo, stop, length)
+    result.update({
+        "code": code,
+        "rneg": measure.rneg_large_signal(t, xi - xo, arm_current, start, stop),
+        "gate": measure.amplitude(t, xi, start, stop),
+        "idd": -values["idd"],
+        "state": read_state(name, text, nodes),
+    })
+    print(f"note: {name} code {code:4d}: {result['rneg']:7.2f} ohm at {result['gate'] * 1e3:6.1f} mV, "
+          f"XO {result['xo_dc'] * 1e3:6.1f} mV (window before {result['xo_before'] * 1e3:6.1f}), "
+          f"XI {result['xi_dc'] * 1e3:6.1f} mV")
+    return result
 
 
 # ---------------------------------------------------------------
@@ -317,7 +420,7 @@ def rneg_small_signal(code):
         "echo \"rneg = $&rneg\"",
         ".endc",
         ".end", ""])
-    return simulate(name, body, ["rneg"])["rneg"]
+    return echoed(name, simulate(name, body), ["rneg"])["rneg"]
 
 
 # ---------------------------------------------------------------
@@ -339,15 +442,15 @@ def crystal(kick):
         ""])
 
 
-def crystal_run(code, kick, logic=False):
-    """Whole circuit with the crystal; at a fixed code, or with the logic from reset."""
+def crystal_run(code, kick, state, logic=False):
+    """Whole circuit with the crystal, warm-started from state; at a fixed code, or with the logic from reset."""
     name = f"{'logic' if logic else 'crystal'}_{len(RUNS):02d}"
     stop = (LOGIC_US if logic else CRYSTAL_US) * 1e-6
-    start = stop - CRYSTAL_WINDOW_US * 1e-6
+    length = CRYSTAL_WINDOW_US * 1e-6
+    start = stop - length
     vectors = ["v(xi)", "v(xo)", "i(varm)"]
     lines = [crystal(kick)]
     if logic:
-        codes = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
         lines += [
             f'.model remxo_ctrl_model d_cosim simulation="ivlng" delay=200p '
             f'sim_args=["{ROOT / "build/rtl/remxo_ctrl_bench.vvp"}"]',
@@ -355,12 +458,12 @@ def crystal_run(code, kick, logic=False):
             f"VRSTS  rst_src 0 pwl(0 0 {RESET_US}u 0 {RESET_US + 0.002}u {VDD})",
             "RRST   rst_src rst_n 1k",
             "RLOAD  load vss 1k",
-            "XLOGIC clk rst_n en load cmp " + " ".join(["vss"] * BITS) + f" {codes} ready vdd vss remxo_logic",
+            "XLOGIC clk rst_n en load cmp " + " ".join(["vss"] * BITS) + f" {codes()} ready vddl vss remxo_logic",
         ]
         vectors += ["v(cmp)", "v(clk)"] + [f"v(code{bit})" for bit in range(BITS)]
     else:
         lines.append(code_sources(code))
-    body = deck_head("whole circuit", method="trap") + supplies() + top_instance() + "\n".join(lines + [
+    body = deck_head("whole circuit", method="trap") + supplies() + top_instance() + initial_conditions(state) + "\n".join(lines + [
         ".save " + " ".join(vectors) + " i(vdd)",
         ".control",
         f"tran 1n {stop:.9g} 0 {CRYSTAL_STEP_NS}n",
@@ -369,22 +472,25 @@ def crystal_run(code, kick, logic=False):
         f"wrdata {name}.txt " + " ".join(vectors),
         ".endc",
         ".end", ""])
-    values = simulate(name, body, ["idd"])
+    values = echoed(name, simulate(name, body), ["idd"])
     t, data = waveform(name, len(vectors))
     xi, xo, current = data[0], data[1], data[2]
-    result = {
+    result = window_levels(t, xi, xo, stop, length)
+    result.update({
         "rneg": measure.rneg_large_signal(t, xi - xo, current, start, stop),
         "gate": measure.amplitude(t, xi, start, stop),
-        "freq": measure.frequency(t, xi, float(xi[t >= start].mean()), start, stop),
+        "freq": measure.frequency(t, xi, result["xi_dc"], start, stop),
         "idd": -values["idd"],
-    }
+    })
     if logic:
         result["reads"], result["codes"] = logic_reads(t, data[3], data[4], data[5:])
-    print(f"note: {name}: {result['rneg']:7.2f} ohm at {result['gate'] * 1e3:6.1f} mV")
+    print(f"note: {name}: {result['rneg']:7.2f} ohm at {result['gate'] * 1e3:6.1f} mV, "
+          f"XO {result['xo_dc'] * 1e3:6.1f} mV (window before {result['xo_before'] * 1e3:6.1f}), "
+          f"XI {result['xi_dc'] * 1e3:6.1f} mV")
     return result
 
 
-def logic_reads(t, cmp, clk, codes):
+def logic_reads(t, cmp, clk, code_levels):
     """Comparator level and code at each falling clock edge after reset."""
     after = (RESET_US + LOGIC_LATENCY_US) * 1e-6
     falls, levels = measure.sample_at_edges(t, cmp, clk, VDD / 2, t_after=after)
@@ -392,7 +498,7 @@ def logic_reads(t, cmp, clk, codes):
         raise BenchError("fewer than three clock edges after reset")
     values = [0] * falls.size
     for bit in range(BITS):
-        for index, level in enumerate(np.interp(falls, t, codes[bit])):
+        for index, level in enumerate(np.interp(falls, t, code_levels[bit])):
             if level > VDD / 2:
                 values[index] |= 1 << bit
     return [bool(level > VDD / 2) for level in levels], values
@@ -413,6 +519,30 @@ def logic_errors(below, above):
 
 
 # ---------------------------------------------------------------
+# Supply current with EN low
+# ---------------------------------------------------------------
+def disabled_current():
+    """Macro supply current with EN low and CLK running, in two windows."""
+    name = f"off_{len(RUNS):02d}"
+    stop = OFF_US * 1e-6
+    length = OFF_WINDOW_US * 1e-6
+    body = deck_head("EN low") + supplies(enable=False) + code_sources(0) + top_instance() + "\n".join([
+        f"CSHUNT xi xo {C_SHUNT}",
+        ".save i(vdd)",
+        ".control",
+        f"tran 1n {stop:.9g} 0 {STEP_NS}n",
+        f"meas tran last avg i(vdd) from={stop - length:.9g} to={stop:.9g}",
+        f"meas tran before avg i(vdd) from={stop - 2 * length:.9g} to={stop - length:.9g}",
+        "echo \"last = $&last\"",
+        "echo \"before = $&before\"",
+        ".endc",
+        ".end", ""])
+    values = echoed(name, simulate(name, body), ["last", "before"])
+    print(f"note: {name}: {-values['last'] * 1e6:.3f} uA, window before {-values['before'] * 1e6:.3f} uA")
+    return -values["last"]
+
+
+# ---------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------
 def main():
@@ -420,6 +550,9 @@ def main():
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
     RUN.mkdir(parents=True, exist_ok=True)
     spiceinit()
+
+    # supply current with EN low
+    print(f"idd_off_ua = {disabled_current() * 1e6:.3f}")
 
     # threshold amplitude of detector and comparator
     a_th = threshold_amplitude(GATE_DC)
@@ -429,39 +562,68 @@ def main():
         return
     print(f"a_th_mv = {a_th * 1e3:.2f}")
 
-    # motional current for a_th, found at the middle code
+    # motional current for a_th, found at the middle code: one cold run
+    # that settles the bias, then one warm run at the corrected drive
+    nodes = state_nodes()
+    middle = 1 << (BITS - 1)
     drive = a_th / GATE_PER_AMPERE
-    for _ in range(2):
-        _, gate = rneg_trial(1 << (BITS - 1), drive)
-        drive *= a_th / gate
+    settled = rneg_trial(middle, drive, nodes)
+    drive *= a_th / settled["gate"]
+    windows = [settled]
+    trials = {middle: rneg_trial(middle, drive, nodes, settled["state"])}
+    xo_settled = settled["xo_dc"]
 
-    # trim search on the large-signal negative resistance
-    code, trials = sar_search(lambda trial: rneg_trial(trial, drive)[0] > ESR, BITS)
+    # trim search on the large-signal negative resistance, each trial
+    # warm-started from the one before
+    previous = [trials[middle]]
+
+    def above(code):
+        if code not in trials:
+            trials[code] = rneg_trial(code, drive, nodes, previous[-1]["state"])
+        previous.append(trials[code])
+        return trials[code]["rneg"] > ESR
+
+    code, _ = sar_search(above, BITS)
     print(f"code = {code}")
+    final = trials.get(code) or rneg_trial(code, drive, nodes, previous[-1]["state"])
+    windows += list(trials.values())
 
     # small-signal negative resistance at the code
     print(f"rneg_ohm = {rneg_small_signal(code):.2f}")
 
     # envelope from starts below and above a_th
-    below = crystal_run(code, 0.8 * drive)
-    above = crystal_run(code, 1.2 * drive)
+    below = crystal_run(code, 0.8 * drive, final["state"])
+    above_run = crystal_run(code, 1.2 * drive, final["state"])
+    windows += [below, above_run]
     growth = 100 * (below["rneg"] / ESR - 1)
-    decay = 100 * (1 - above["rneg"] / ESR)
+    decay = 100 * (1 - above_run["rneg"] / ESR)
     print(f"growth_below_pct = {growth:.2f}")
     print(f"decay_above_pct = {decay:.2f}")
-    print(f"f_mhz = {(below['freq'] + above['freq']) / 2e6:.6f}")
-    print(f"idd_ua = {(below['idd'] + above['idd']) / 2e-6:.2f}")
+    print(f"f_mhz = {(below['freq'] + above_run['freq']) / 2e6:.6f}")
+    print(f"idd_ua = {(below['idd'] + above_run['idd']) / 2e-6:.2f}")
+
+    # XO's DC in every window that measures power or amplitude
+    worst, offset = measure.worst_offset([window["xo_dc"] for window in windows], xo_settled)
+    drift = max(abs(window["xo_dc"] - window["xo_before"]) for window in windows)
+    print(f"xo_settled_mv = {xo_settled * 1e3:.2f}")
+    print(f"xo_settle_drift_mv = {abs(settled['xo_dc'] - settled['xo_before']) * 1e3:.2f}")
+    print(f"xo_window_error_mv = {offset * 1e3:.2f}")
+    print(f"note: XO's DC lies farthest from the settled level at {worst * 1e3:.1f} mV; "
+          f"the largest change from the window before is {drift * 1e3:.1f} mV")
+    print(f"xo_dc_mv = {(below['xo_dc'] + above_run['xo_dc']) / 2e-3:.2f}")
+    print(f"gate_dc_mv = {(below['xi_dc'] + above_run['xi_dc']) / 2e-3:.2f}")
+    settled_windows = offset * 1e3 <= SETTLED_MV
 
     # whole circuit with the logic from reset
-    logic_below = crystal_run(code, 0.8 * drive, logic=True)
-    logic_above = crystal_run(code, 1.2 * drive, logic=True)
+    logic_below = crystal_run(code, 0.8 * drive, final["state"], logic=True)
+    logic_above = crystal_run(code, 1.2 * drive, final["state"], logic=True)
     errors = logic_errors(logic_below, logic_above)
     print(f"cmp_errors = {errors}")
 
     # balance amplitude, only when every condition holds
-    if errors == 0 and growth > 0 and decay > 0:
+    if errors == 0 and growth > 0 and decay > 0 and settled_windows:
         balance = measure.balance_amplitude((below["gate"], below["rneg"]),
-                                            (above["gate"], above["rneg"]), ESR)
+                                            (above_run["gate"], above_run["rneg"]), ESR)
         print(f"amp_mv = {balance * 1e3:.2f}")
     else:
         print("note: amp_mv is not given, because a condition of the whole circuit failed")

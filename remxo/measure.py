@@ -101,6 +101,33 @@ def amplitude(t, v, t_start, t_stop):
     return swing / 2
 
 
+def dc_level(t, v, t_start, t_stop, period):
+    """Mean of v over the whole periods that end at t_stop.
+
+    The waveform is interpolated onto a uniform grid first, because the
+    simulator's own time points crowd at the edges and a plain mean of
+    them shows ripple that is not in the circuit.
+    """
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError("period must be positive")
+    count = math.floor((t_stop - t_start) / period + 1e-9)
+    if count < 1:
+        raise MeasureError("the window holds no whole period")
+    begin = t_stop - count * period
+    tw, vw = _window(t, v, begin, t_stop)
+    grid = np.linspace(begin, t_stop, 64 * count + 1)
+    return float(np.trapezoid(np.interp(grid, tw, vw), grid) / (t_stop - begin))
+
+
+def worst_offset(levels, reference):
+    """The level farthest from reference, and its distance."""
+    values = [float(level) for level in levels]
+    if not values or not all(math.isfinite(value) for value in values + [reference]):
+        raise MeasureError("levels and reference must be finite and not empty")
+    worst = max(values, key=lambda value: abs(value - reference))
+    return worst, abs(worst - reference)
+
+
 def duty_cycle(t, v, threshold, t_start, t_stop):
     """High time over whole periods between the first and last rising edge, in percent."""
     tw, vw = _window(t, v, t_start, t_stop)

@@ -54,6 +54,59 @@ def test_amplitude_rejects_nan():
 
 
 # ---------------------------------------------------------------
+# DC level and worst offset
+# ---------------------------------------------------------------
+def test_dc_level_of_offset_sine():
+    t, v = sine(0.4, offset=0.55, periods=20, points=37)
+    assert measure.dc_level(t, v, 2.3 * PERIOD, 18 * PERIOD, PERIOD) == pytest.approx(0.55, abs=1e-4)
+
+
+def test_dc_level_ignores_crowded_points():
+    # points crowd on the upper half cycle; a plain mean would read high
+    t = np.unique(np.concatenate([np.linspace(0, 10 * PERIOD, 2001),
+                                  np.linspace(0.2 * PERIOD, 0.3 * PERIOD, 400)]))
+    v = 0.3 + 0.2 * np.sin(2 * math.pi * FREQ * t)
+    assert float(np.mean(v)) > 0.302
+    assert measure.dc_level(t, v, 0, 10 * PERIOD, PERIOD) == pytest.approx(0.3, abs=2e-4)
+
+
+def test_dc_level_follows_a_step():
+    t = np.linspace(0, 20 * PERIOD, 4001)
+    v = np.where(t < 10 * PERIOD, 0.2, 0.6) + 0.1 * np.sin(2 * math.pi * FREQ * t)
+    assert measure.dc_level(t, v, 11 * PERIOD, 19 * PERIOD, PERIOD) == pytest.approx(0.6, abs=1e-4)
+    assert measure.dc_level(t, v, 1 * PERIOD, 9 * PERIOD, PERIOD) == pytest.approx(0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("start, stop, period", [(0, 0.5 * PERIOD, PERIOD),
+                                                 (0, 30 * PERIOD, PERIOD),
+                                                 (0, 10 * PERIOD, 0.0)])
+def test_dc_level_rejects_bad_windows(start, stop, period):
+    t, v = sine(0.4)
+    with pytest.raises(MeasureError):
+        measure.dc_level(t, v, start, stop, period)
+
+
+def test_dc_level_rejects_nan():
+    t, v = sine(0.4)
+    v[100] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.dc_level(t, v, 0, 10 * PERIOD, PERIOD)
+
+
+def test_worst_offset_in_both_orders():
+    assert measure.worst_offset([0.54, 0.59, 0.53], 0.55) == (0.59, pytest.approx(0.04))
+    assert measure.worst_offset([0.59, 0.54, 0.53], 0.55) == (0.59, pytest.approx(0.04))
+    assert measure.worst_offset([0.56, 0.50], 0.55) == (0.50, pytest.approx(0.05))
+    assert measure.worst_offset([0.50, 0.56], 0.55) == (0.50, pytest.approx(0.05))
+
+
+@pytest.mark.parametrize("levels, reference", [([], 0.55), ([0.5, float("nan")], 0.55), ([0.5], float("inf"))])
+def test_worst_offset_rejects_bad_input(levels, reference):
+    with pytest.raises(MeasureError):
+        measure.worst_offset(levels, reference)
+
+
+# ---------------------------------------------------------------
 # Duty cycle
 # ---------------------------------------------------------------
 @pytest.mark.parametrize("duty", [0.3, 0.5, 0.7])
