@@ -295,7 +295,7 @@ def threshold_staircase(levels, gate_dc):
         f"BXI   xi_src 0 v = {gate_dc} + v(envelope) * sin(2 * pi * {F_LOADED} * time)",
         "RXI   xi_src xi 200",
         "XPK   xi vref ipk vpk vrep vdd vss remxo_pkdet",
-        "XCMP  vpk vrep clk cmp vdd vss remxo_cmp",
+        "XCMP  vpk vrep clk en cmp vdd vss remxo_cmp",
         "CSQ   xi vss 70f",
         ".save v(cmp) v(clk) v(envelope)",
         ".control",
