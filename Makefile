@@ -7,9 +7,11 @@ CORNER  ?= tt
 
 .PHONY: all test pytest signoff sim-top clean
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
+include layout/layout.mk
+include crossings/crossings.mk
 
 # ---------------------------------------------------------------
 # Tests
