@@ -591,10 +591,13 @@ def main():
     # small-signal negative resistance at the code
     print(f"rneg_ohm = {rneg_small_signal(code):.2f}")
 
-    # envelope from starts below and above a_th
-    below = crystal_run(code, 0.8 * drive, final["state"])
-    above_run = crystal_run(code, 1.2 * drive, final["state"])
-    windows += [below, above_run]
+    # envelope from starts below and above a_th, each warm-started from a
+    # trial settled at its own amplitude, because the gate DC moves with it
+    low_state = rneg_trial(code, 0.8 * drive, nodes, final["state"])
+    high_state = rneg_trial(code, 1.2 * drive, nodes, final["state"])
+    below = crystal_run(code, 0.8 * drive, low_state["state"])
+    above_run = crystal_run(code, 1.2 * drive, high_state["state"])
+    windows += [low_state, high_state, below, above_run]
     growth = 100 * (below["rneg"] / ESR - 1)
     decay = 100 * (1 - above_run["rneg"] / ESR)
     print(f"growth_below_pct = {growth:.2f}")
@@ -615,8 +618,8 @@ def main():
     settled_windows = offset * 1e3 <= SETTLED_MV
 
     # whole circuit with the logic from reset
-    logic_below = crystal_run(code, 0.8 * drive, final["state"], logic=True)
-    logic_above = crystal_run(code, 1.2 * drive, final["state"], logic=True)
+    logic_below = crystal_run(code, 0.8 * drive, low_state["state"], logic=True)
+    logic_above = crystal_run(code, 1.2 * drive, high_state["state"], logic=True)
     errors = logic_errors(logic_below, logic_above)
     print(f"cmp_errors = {errors}")
 
