@@ -7,8 +7,9 @@
 * Supply, PSUM diode and ladder input
 * ---------------------------------------------------------------
 * A PMOS diode of the mirror's XP0 size holds PSUM and also carries
-* the 15 uA nominal share, as in the mirror. VOUT reads the ladder's
-* output current into PSUM, and IN_LAD is fed 50 uA.
+* the 15 uA nominal share, as in the mirror. The ladder's gate line bias
+* feeds mirror this diode, and its dump diode is inside the cell. VOUT
+* reads the ladder's output current into PSUM, and IN_LAD is fed 50 uA.
 .param code = 0
 VDD   vdd    0 {vdd}
 XPD   psum_d psum_d vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u ; the mirror's PSUM diode
@@ -30,13 +31,14 @@ VC2   c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VC1   c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VC0   c0 0 {vdd*(code-2*floor(code/2))}
 XLAD  c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 psum in_lad vdd 0 remxo_ladder
-.save i(vout)
+.save i(vout) v(xlad.vgl)
 
 * ---------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------
 * Eleven operating points, one for each bit alone and one for code 0.
-* Each is a DC point, so every weight is read from a settled bias.
+* Each is a DC point, so every weight is read from a settled bias. VGL
+* at code 0 shows that the gate line bias has found its working point.
 .control
 set num_threads=1
 foreach c 0 1 2 4 8 16 32 64 128 256 512
@@ -45,7 +47,12 @@ foreach c 0 1 2 4 8 16 32 64 128 256 512
   op
   let iread = i(vout)*1e6
   set iout$c = $&iread
+  if $c = 0
+    let vgl = v(xlad.vgl)*1000
+    set vgl_mv = $&vgl
+  end
 end
+echo "vgl_mv = $vgl_mv"
 
 * Weights, LSB first
 let w = vector(10)

@@ -34,6 +34,12 @@ BAR       = 0.30    # Metal2 bar
 RISER     = 0.30    # Metal3 riser
 TAP       = 1.0     # tap strip width, the least nBuLay of an ntap1
 
+# rhigh bend allowance of the kit's model: leff grows by
+# 2 (w - RES_NARROW) / KAPPA + RES_SPACE for every bend
+KAPPA      = 1.85
+RES_NARROW = 0.04
+RES_SPACE  = 0.18
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -55,7 +61,8 @@ def schematic(cell):
         first = next(i for i, word in enumerate(words) if "=" in word)
         params = dict(word.split("=", 1) for word in words[first:])
         device = dict(nets=words[1:first - 1], model=words[first - 1],
-                      ng=int(params.get("ng", "1")))
+                      ng=int(params.get("ng", "1")),
+                      bends=int(params.get("b", "0")))
         for key in "w", "l":
             value = params.get(key, "0u")
             device[key] = float(value.rstrip("un")) * scale.get(value[-1], 1e6)
@@ -124,6 +131,32 @@ class Drawing:
         return dict(strips=strips, gates=gates, bottom=snap(y),
                     top=snap(y + activ.height()), left=snap(x),
                     right=snap(x + activ.width()), nets=device["nets"])
+
+    def outline(self, device):
+        """Strip centres and Activ width of a device, relative to its corner."""
+        kind = "pmos" if "pmos" in device["model"] else "nmos"
+        cell = self.pcell(kind, {"w": "%gu" % device["w"],
+                                 "l": "%gu" % device["l"],
+                                 "ng": str(device["ng"])})
+        strips = sorted({snap(s.dbbox().center().x)
+                         for s in cell.each_shape(self.layer(METAL1))})
+        return strips, snap(cell.dbbox_per_layer(self.layer(ACTIV)).width())
+
+    # An rhigh folded into legs along x, the contacts at the right end
+    # (x, y). The legs are shortened by the kit's bend allowance, so the
+    # model's effective length equals that of the straight schematic
+    # resistor. Returns the y centres of its two contacts.
+    def resistor(self, name, device, x, y, bends=1):
+        straight = (device["bends"] + 1) * device["l"]
+        bend = 2 / KAPPA * (device["w"] - RES_NARROW) + RES_SPACE
+        leg = snap((straight + (device["bends"] - bends) * bend) / (bends + 1))
+        cell = self.pcell("rhigh", {"w": "%gu" % device["w"], "l": "%gu" % leg,
+                                    "b": str(bends)})
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(
+            db.DTrans.R90, db.DVector(snap(x), snap(y)))))
+        self.drawn.add(name)
+        pads = sorted(s.dbbox().center().x for s in cell.each_shape(self.layer(METAL1)))
+        return [snap(y + pad) for pad in pads]
 
     def via(self, x, y, bottom, top, columns=1, rows=1):
         names = {0: "GatPoly", 1: "Metal1", 2: "Metal2", 3: "Metal3"}
@@ -292,14 +325,19 @@ def mirror():
     # ---------------------------------------------------------------
     y_n = TAP + TAP_GAP + POLY_END + HEAD
     sink = unit_of(devices, ["XN0", "XN1", "XN2"])
-    level = {"IN_LAD": y_n + 1.2, "PSUM": y_n + 2.4, "IREF": y_n + 3.6}
+    level = {"NSRC": y_n + 0.45, "IN_LAD": y_n + 1.2, "PSUM": y_n + 2.4,
+             "IREF": y_n + 3.6}
 
-    # Enable inverter and reference switch, left of the sinks
+    # Enable inverter, reference switch and sink footer, left of the sinks
     x = 1.6
     nen = drawing.mos("XNEN", devices["XNEN"], x, y_n)
     x = nen["right"] + 0.8
     noff = drawing.mos("XNOFF", devices["XNOFF"], x, y_n)
     x = noff["right"] + 1.2
+    footer = None
+    if "XNFT" in devices:
+        footer = drawing.mos("XNFT", devices["XNFT"], x, y_n)
+        x = footer["right"] + 1.2
 
     # Sink units between dummies
     units = []
@@ -318,9 +356,27 @@ def mirror():
     n4 = drawing.mos("XN4", devices["XN4"], x, n_top - devices["XN4"]["w"])
     n_right = n4["right"]
 
-    # Sources down to the substrate strip
-    for device in [nen, noff, n3, n4] + units:
+    # Sources down to the substrate strip, or onto the footer's NSRC bar
+    for device in [nen, noff, units[0], units[-1]]:
         drawing.strip(device["strips"][0], TAP / 2, device["bottom"])
+    footed = []
+    for device, name in [(n3, "XN3"), (n4, "XN4")] + [
+            (unit, unit["name"]) for unit in units[1:-1]]:
+        x = device["strips"][0]
+        if devices[name]["nets"][2] == "VSS":
+            drawing.strip(x, TAP / 2, device["bottom"])
+        else:
+            drawing.strip(x, level["NSRC"], device["bottom"])
+            drawing.via(x, level["NSRC"], 1, 2)
+            footed.append(x)
+    if footer:
+        for x in footer["strips"][0::2]:
+            drawing.strip(x, TAP / 2, footer["bottom"])
+        for x in footer["strips"][1::2]:
+            drawing.via(x, level["NSRC"], 1, 2)
+            footed.append(x)
+    if footed:
+        drawing.hbar(2, min(footed) - 0.15, max(footed) + 0.15, level["NSRC"])
     for unit in units[0], units[-1]:
         drawing.strip(unit["strips"][1], TAP / 2, unit["bottom"])
         y = drawing.gate_strap(unit["gates"], unit["bottom"], unit["top"], -1)
@@ -437,6 +493,11 @@ def mirror():
     y = drawing.gate_strap(nen["gates"], y_n, nen["top"], +1)
     drawing.box(METAL1, x_en - 0.145, y - 0.13, nen["gates"][0][1], y + 0.13)
     drawing.via(x_en, y, 1, 3)
+    if footer:
+        y_foot = drawing.gate_strap(footer["gates"], y_n, footer["top"], +1)
+        drawing.box(METAL1, x_en - 0.145, y_foot - 0.13,
+                    footer["gates"][0][1], y_foot + 0.13)
+        drawing.via(x_en, y_foot, 1, 3)
     drawing.box(METAL1, x_en - 0.145, y_en - 0.13, pen["gates"][0][1], y_en + 0.13)
     drawing.via(x_en, y_en, 1, 3)
     drawing.vbar(3, x_en, y - 0.1, y_en + 0.1)
@@ -466,24 +527,31 @@ def mirror():
 
 
 # ---------------------------------------------------------------
-# remxo_ladder: one unit array, switch drivers below it
+# remxo_ladder: unit array, switch drivers below, gate line bias above
 # ---------------------------------------------------------------
 # Each stage is drawn alike, MSB first: the vertical branch, its dump
-# and out halves, then the horizontal unit. The three-unit dumped
-# termination follows stage 0, and one dummy closes each end.
+# and out halves, then the horizontal unit. The dumped termination
+# follows stage 0, and the bias units follow it at the LSB end, where
+# the replica copies the LSB branch. One dummy closes each end.
 def stage_units(k):
     return ["XV%dA" % k, "XV%dB" % k, "XD%d" % k, "XO%d" % k, "XH%d" % k]
 
 
-TERMINATION = ["XT1A", "XT1B", "XT1C"]
+TERMINATION = ["XT1", "XT2", "XT3"]
+BIAS_UNITS  = ["XR1", "XR2", "XR3", "XR4", "XB1", "XB2", "XB3", "XB4",
+               "XF1", "XF2", "XF3", "XF4"]
+RESISTORS   = ["XRB", "XRG", "XRD"]
 BITS        = range(9, -1, -1)
 
 # Metal2 level of each source and drain net in the unit array, as a
 # fraction of the unit width
-LEVELS = [("PSUM", 0.80), ("VDD", 0.65), (r"V\d+B|T1B", 0.50),
-          (r"V\d+A|T1A", 0.35), (r".*", 0.20)]
+LEVELS = [("PSUM", 0.92), ("PDUMP", 0.80), (r"V\d+B|T2|F2|VDD", 0.68),
+          (r"V\d+A|T1|F[13]", 0.56), ("VREP", 0.44), ("VGL|VDRV", 0.32),
+          (r".*", 0.20)]
 
 DRIVER_GAP = 1.60   # PMOS driver channel top to NMOS driver channel bottom
+RES_PITCH  = 2.60   # folded rhigh rows
+BAND_GAP   = 2.00   # rhigh rows to the bias NWell
 
 
 def level_of(net, width):
@@ -495,10 +563,10 @@ def level_of(net, width):
 def ladder():
     devices = schematic("remxo_ladder")
     drawing = Drawing("remxo_ladder")
-    names = [n for k in BITS for n in stage_units(k)] + TERMINATION
+    names = ([n for k in BITS for n in stage_units(k)] + TERMINATION +
+             BIAS_UNITS)
     unit = unit_of(devices, names)
     width = unit["w"]
-    common = devices[names[0]]["nets"][1]
 
     # ---------------------------------------------------------------
     # Rows, bottom up
@@ -525,6 +593,7 @@ def ladder():
         x = device["right"] + UNIT_GAP
     drawing.drawn.discard("dummy")
     x_left, x_right = units[0]["left"] - 1.4, units[-1]["right"] + 1.4
+    by_name = {device["name"]: device for device in units[1:-1]}
 
     # Source and drain bars; each net runs from its first strip to its
     # last, and nets on one level must not meet.
@@ -541,20 +610,32 @@ def ladder():
     for (y, left, right, net), after in zip(bars, bars[1:] + [None]):
         if after and after[0] == y and after[1] < right + 0.6:
             sys.exit("nets %s and %s meet on one level" % (net, after[3]))
-        drawing.hbar(2, left - 0.15, right + 0.15, y)
+        reach = max(0.15, (0.6 - right + left) / 2)
+        drawing.hbar(2, left - reach, right + reach, y)
 
-    # Unit gates on one Metal1 strap above the array, tied to the PSUM
-    # bar at every out unit when they sit at PSUM
+    def bar(net):
+        return spans[net][2]
+
+    # Gate straps above the array, one per gate net. The unit gates' VGL
+    # strap runs from the left edge over the switched pairs, whose gates
+    # are strapped below.
+    straps = {}
     y_strap = None
     for device in units[1:-1]:
-        if device["nets"][1] == common:
-            y_strap = drawing.gate_strap(device["gates"], y_u, u_top, +1)
-    drawing.box(METAL1, x_left, y_strap - 0.13, x_right, y_strap + 0.13)
-    y_psum = spans["PSUM"][2]
-    for device in units[1:-1]:
-        if device["nets"][0] == "PSUM" and common == "PSUM":
-            drawing.vbar(2, device["strips"][1], y_psum, y_strap, 0.29)
-            drawing.via(device["strips"][1], y_strap, 1, 2)
+        gate = device["nets"][1]
+        if re.fullmatch(r"[PQ]\d+", gate):
+            continue
+        y_strap = drawing.gate_strap(device["gates"], y_u, u_top, +1)
+        left = device["gates"][0][0] - 0.05
+        right = device["gates"][-1][1] + 0.05
+        first, last = straps.get(gate, (left, right))
+        straps[gate] = (min(first, left), max(last, right))
+    straps["VGL"] = (x_left, straps["VGL"][1])
+    ordered = sorted((left, right, net) for net, (left, right) in straps.items())
+    for (left, right, net), after in zip(ordered, ordered[1:] + [None]):
+        if after and after[0] < right + 0.6:
+            sys.exit("gate straps %s and %s meet" % (net, after[2]))
+        drawing.box(METAL1, left, y_strap - 0.13, right, y_strap + 0.13)
 
     # Dummies tied to the substrate strip below
     for device in units[0], units[-1]:
@@ -565,9 +646,36 @@ def ladder():
                     device["strips"][1] + 0.08, y + 0.13)
 
     # ---------------------------------------------------------------
+    # Metal3 risers, one per net, each at its own x
+    # ---------------------------------------------------------------
+    # Each riser lands on a Metal1 or Metal2 shape of its net at the
+    # listed heights and crosses everything else, which is on lower metal.
+    def strip_of(name, index):
+        return by_name[name]["strips"][index]
+
+    def centre_of(name):
+        left, right = by_name[name]["gates"][0]
+        return snap((left + right) / 2)
+
+    risers = {"PDUMP": strip_of("XT3", 1), "VGL": strip_of("XR1", 1),
+              "VDRV": strip_of("XR3", 1), "VSINK": centre_of("XR4"),
+              "VREP": strip_of("XB1", 1), "GTOP": centre_of("XB1"),
+              "BTOP": centre_of("XB2"), "VSHIFT": strip_of("XB3", 0),
+              "PSUM": strip_of("XF3", 1), "VDD": strip_of("XF4", 1)}
+    landings = {net: [] for net in risers}
+    for net in "PDUMP", "VGL", "VDRV", "VREP", "VSHIFT", "PSUM", "VDD":
+        landings[net].append((bar(net), 2))
+    for net in "VGL", "VDRV", "VREP":
+        landings[net].append((y_strap, 1))
+
+    # The followers' gates reach the PSUM bar, the topmost, on Metal2
+    x = strip_of("XF1", 1)
+    drawing.vbar(2, x, bar("PSUM"), y_strap, 0.29)
+    drawing.via(x, y_strap, 1, 2)
+
+    # ---------------------------------------------------------------
     # Switch drivers, one pair of inverters under each switched pair
     # ---------------------------------------------------------------
-    by_name = {device["name"]: device for device in units[1:-1]}
     for k in BITS:
         inputs = {}
         for half, inverter in ("XD", "Q"), ("XO", "P"):
@@ -580,10 +688,7 @@ def ladder():
             x0 = x_gate - 1.405
             n = drawing.mos("XN%s%d" % (inverter, k), nmos, x0, y_nd)
             c = (n["gates"][0][0] + n["gates"][0][1]) / 2
-            p_width = drawing.pcell("pmos", {"w": "%gu" % pmos["w"],
-                                             "l": "%gu" % pmos["l"],
-                                             "ng": "1"}).dbbox_per_layer(
-                                                 drawing.layer(ACTIV)).width()
+            p_width = drawing.outline(pmos)[1]
             p = drawing.mos("XP%s%d" % (inverter, k), pmos,
                             c - p_width / 2, y_pd)
             drawing.via(n["strips"][1], y_nd + n_w / 2, 1, 2)
@@ -594,7 +699,7 @@ def ladder():
                         n["strips"][1] + 0.145, y_nd + n_w / 2)
             drawing.vbar(2, x_gate, y_nd + n_w / 2 - 0.1, y_gate + 0.1, 0.29)
 
-            # Sources to the substrate strip and to the PSUM well strip
+            # Sources to the substrate strip and to the VDRV well strip
             drawing.strip(n["strips"][0], n["top"], y_ptap + TAP / 2)
             drawing.strip(p["strips"][0], TAP / 2, y_pd)
 
@@ -617,25 +722,132 @@ def ladder():
         drawing.label(2, "CODE%d" % k, x_code, y_link)
 
     # ---------------------------------------------------------------
-    # Taps, driver well and PSUM risers
+    # Taps and driver well
     # ---------------------------------------------------------------
     y_ttap = y_strap + 0.13 + 0.8
     drawing.tap("ntap1", x_left, 0, x_right, TAP)
     drawing.tap("ptap1", x_left, y_ptap, x_right, y_ptap + TAP)
     drawing.tap("ptap1", x_left, y_ttap, x_right, y_ttap + TAP)
     drawing.box(NWELL, x_left - 0.24, -0.24, x_right + 0.24, y_pd + p_w + 0.5)
+    landings["VDRV"].append((TAP / 2, 1))
+
+    # Both substrate strips on one VSS net
     for x in x_left + 0.6, x_right - 0.6:
-        drawing.via(x, TAP / 2, 1, 3)
-        drawing.via(x, y_psum, 2, 3)
-        drawing.vbar(3, x, TAP / 2 - 0.1, y_psum + 0.1)
+        drawing.via(x, y_ptap + TAP / 2, 1, 3)
+        drawing.via(x, y_ttap + TAP / 2, 1, 3)
+        drawing.vbar(3, x, y_ptap + TAP / 2 - 0.1, y_ttap + TAP / 2 + 0.1)
+
+    # ---------------------------------------------------------------
+    # Shift sink above the top substrate strip
+    # ---------------------------------------------------------------
+    # The sink's last drain lies just past the VSHIFT riser, and the
+    # diode-connected reference sits to its left.
+    y_a = y_ttap + TAP + 0.5
+    strips, _ = drawing.outline(devices["XSS"])
+    x = risers["VSHIFT"] + 0.9 - strips[1::2][-1]
+    sink = drawing.mos("XSS", devices["XSS"], x, y_a)
+    reference_width = drawing.outline(devices["XSD"])[1]
+    reference = drawing.mos("XSD", devices["XSD"],
+                            x - 1.0 - reference_width, y_a)
+    y_mid = y_a + devices["XSS"]["w"] / devices["XSS"]["ng"] / 2
+    for x in sink["strips"][0::2] + reference["strips"][:1]:
+        drawing.strip(x, y_ttap + TAP / 2, y_a)
+    for x in sink["strips"][1::2]:
+        drawing.via(x, y_mid, 1, 2)
+    drawing.hbar(2, sink["strips"][1] - 0.15, sink["strips"][-2] + 0.15, y_mid)
+    y_sink = drawing.gate_strap(reference["gates"] + sink["gates"], y_a,
+                                sink["top"], +1)
+    x = reference["strips"][1]
+    drawing.via(x, y_mid, 1, 2)
+    drawing.vbar(2, x, y_mid, y_sink, 0.29)
+    drawing.via(x, y_sink, 1, 2)
+    landings["VSHIFT"].append((y_mid, 2))
+    landings["VSINK"].append((y_sink, 1))
+
+    # ---------------------------------------------------------------
+    # Feed resistors, folded, contacts at the bias units
+    # ---------------------------------------------------------------
+    # A Metal1 stub runs right from each contact to its net's riser.
+    x_contact = by_name["XR1"]["left"]
+    y_res = y_sink + 0.13 + 1.4
+    for name in RESISTORS:
+        device = devices[name]
+        pads = drawing.resistor(name, device, x_contact, y_res)
+        for net, y in zip(device["nets"][:2], pads):
+            drawing.box(METAL1, x_contact + 0.15, y - 0.13,
+                        risers[net] + 0.15, y + 0.13)
+            landings[net].append((y, 1))
+        y_res += RES_PITCH
+    y_res_top = y_res - RES_PITCH + 1.38
+
+    # ---------------------------------------------------------------
+    # PMOS row: dump diode and resistor feeds, VDD well
+    # ---------------------------------------------------------------
+    # Each feed's drain lies on its riser; the dump diode sits to their
+    # left and its drain bar crosses the PDUMP riser.
+    y_p = y_res_top + BAND_GAP + 0.5 + POLY_END + HEAD
+    feeds = []
+    for name, net in ("XPG", "GTOP"), ("XPB", "BTOP"):
+        strips, _ = drawing.outline(devices[name])
+        feeds.append(drawing.mos(name, devices[name],
+                                 risers[net] - strips[1], y_p))
+        landings[net].append((y_p + devices[name]["w"] / 2, 1))
+    strips, dump_width = drawing.outline(devices["XPD"])
+    dump = drawing.mos("XPD", devices["XPD"],
+                       feeds[0]["left"] - 1.0 - dump_width, y_p)
+    p_top = max(device["top"] for device in feeds + [dump])
+    y_ntap = p_top + TAP_GAP + POLY_END
+
+    # Sources up to the well strip
+    for device in feeds + [dump]:
+        for x in device["strips"][0::2]:
+            drawing.strip(x, device["top"], y_ntap + TAP / 2)
+
+    # Dump diode: drains on one bar, tied to the gate strap below
+    y_mid = y_p + devices["XPD"]["w"] / devices["XPD"]["ng"] / 2
+    drains = dump["strips"][1::2]
+    for x in drains:
+        drawing.via(x, y_mid, 1, 2)
+    drawing.hbar(2, drains[0] - 0.15, drains[-1] + 0.15, y_mid)
+    y_dump = drawing.gate_strap(dump["gates"], y_p, dump["top"], -1)
+    for x in drains[::4]:
+        drawing.vbar(2, x, y_dump, y_mid, 0.29)
+        drawing.via(x, y_dump, 1, 2)
+    landings["PDUMP"].append((y_mid, 2))
+
+    # Feed gates on one strap, out to the PSUM riser
+    gates = feeds[0]["gates"] + feeds[1]["gates"]
+    y_feed = drawing.gate_strap(gates, y_p, p_top, -1)
+    drawing.box(METAL1, gates[-1][1], y_feed - 0.13,
+                risers["PSUM"] + 0.2, y_feed + 0.13)
+    landings["PSUM"].append((y_feed, 1))
+
+    # Well and its VDD strip
+    x1 = dump["left"] - 0.6
+    x2 = max(risers["VDD"], risers["PSUM"]) + 0.8
+    drawing.tap("ntap1", x1, y_ntap, x2, y_ntap + TAP)
+    drawing.box(NWELL, x1 - 0.24, y_dump - 0.5, x2 + 0.24, y_ntap + TAP + 0.24)
+    landings["VDD"].append((y_ntap + TAP / 2, 1))
+
+    # ---------------------------------------------------------------
+    # Risers
+    # ---------------------------------------------------------------
+    for net, x in risers.items():
+        heights = [y for y, _ in landings[net]]
+        if len(heights) < 2:
+            sys.exit("riser %s lands only once" % net)
+        drawing.vbar(3, x, min(heights) - 0.1, max(heights) + 0.1)
+        for y, level in landings[net]:
+            drawing.via(x, y, level, 3)
 
     # ---------------------------------------------------------------
     # Ports and probed nets
     # ---------------------------------------------------------------
-    for net in "IN_LAD", "VDD", "N0", "PSUM":
+    for net in "IN_LAD", "PSUM", "N0", "PDUMP", "VGL":
         left, right, y = spans[net]
         drawing.label(2, net, (left + right) / 2, y)
     drawing.label(1, "VSS", (x_left + x_right) / 2, y_ptap + TAP / 2)
+    drawing.label(1, "VDD", (x1 + x2) / 2, y_ntap + TAP / 2)
     drawing.check(devices)
     return drawing
 
@@ -656,11 +868,11 @@ def picture(gds, png, width=1400):
     view.max_hier()
     view.zoom_fit()
 
-    # PCell name texts and the thermal marker only clutter the picture
+    # PCell name texts and the thermal markers only clutter the picture
     layers = view.begin_layers()
     while not layers.at_end():
         props = layers.current().dup()
-        if props.source_layer in (51, 63):
+        if props.source_layer in (51, 52, 63):
             props.visible = False
             view.set_layer_properties(layers, props)
         layers.next()
