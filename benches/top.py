@@ -54,6 +54,7 @@ STAIR_US          = 2
 STEP_NS           = 1.0
 SETTLE_US         = 40
 TRIAL_US          = 6
+STEP_TRIAL_US     = 14
 TRIAL_RAMP_US     = 1.5
 TRIAL_WINDOW_US   = 2.5
 TRIAL_STEP_NS     = 2.0
@@ -355,18 +356,18 @@ def window_levels(t, xi, xo, stop, length):
 # ---------------------------------------------------------------
 # Large-signal negative resistance with a sinusoidal motional current
 # ---------------------------------------------------------------
-def rneg_trial(code, drive, nodes, state=None):
+def rneg_trial(code, drive, nodes, state=None, run_us=TRIAL_US):
     """Core, mirror and ladder at code, the motional arm a sine current.
 
     At the crystal's Q the motional current is a pure sine, so the arm is
     driven as one and the power that the core returns to it is measured
     once the bias has followed. A cold trial ramps the drive in from the
     operating point and runs SETTLE_US; a warm one starts from state at
-    full drive and runs TRIAL_US. The drive is a cosine, which starts the
+    full drive and runs run_us. The drive is a cosine, which starts the
     capacitor voltages at their mean.
     """
     name = f"trial_{len(RUNS):02d}"
-    stop = (SETTLE_US if state is None else TRIAL_US) * 1e-6
+    stop = (SETTLE_US if state is None else run_us) * 1e-6
     length = TRIAL_WINDOW_US * 1e-6
     start = stop - length
     if state is None:
@@ -592,9 +593,10 @@ def main():
     print(f"rneg_ohm = {rneg_small_signal(code):.2f}")
 
     # envelope from starts below and above a_th, each warm-started from a
-    # trial settled at its own amplitude, because the gate DC moves with it
-    low_state = rneg_trial(code, 0.8 * drive, nodes, final["state"])
-    high_state = rneg_trial(code, 1.2 * drive, nodes, final["state"])
+    # trial settled at its own amplitude, because the gate DC moves with
+    # it; the 20 % step of drive needs a longer trial than a code step
+    low_state = rneg_trial(code, 0.8 * drive, nodes, final["state"], STEP_TRIAL_US)
+    high_state = rneg_trial(code, 1.2 * drive, nodes, final["state"], STEP_TRIAL_US)
     below = crystal_run(code, 0.8 * drive, low_state["state"])
     above_run = crystal_run(code, 1.2 * drive, high_state["state"])
     windows += [low_state, high_state, below, above_run]
