@@ -325,19 +325,14 @@ def mirror():
     # ---------------------------------------------------------------
     y_n = TAP + TAP_GAP + POLY_END + HEAD
     sink = unit_of(devices, ["XN0", "XN1", "XN2"])
-    level = {"NSRC": y_n + 0.45, "IN_LAD": y_n + 1.2, "PSUM": y_n + 2.4,
-             "IREF": y_n + 3.6}
+    level = {"IN_LAD": y_n + 1.2, "PSUM": y_n + 2.4, "IREF": y_n + 3.6}
 
-    # Enable inverter, reference switch and sink footer, left of the sinks
+    # Enable inverter and reference switch, left of the sinks
     x = 1.6
     nen = drawing.mos("XNEN", devices["XNEN"], x, y_n)
     x = nen["right"] + 0.8
     noff = drawing.mos("XNOFF", devices["XNOFF"], x, y_n)
     x = noff["right"] + 1.2
-    footer = None
-    if "XNFT" in devices:
-        footer = drawing.mos("XNFT", devices["XNFT"], x, y_n)
-        x = footer["right"] + 1.2
 
     # Sink units between dummies
     units = []
@@ -356,27 +351,9 @@ def mirror():
     n4 = drawing.mos("XN4", devices["XN4"], x, n_top - devices["XN4"]["w"])
     n_right = n4["right"]
 
-    # Sources down to the substrate strip, or onto the footer's NSRC bar
-    for device in [nen, noff, units[0], units[-1]]:
+    # Sources down to the substrate strip
+    for device in [nen, noff, n3, n4] + units:
         drawing.strip(device["strips"][0], TAP / 2, device["bottom"])
-    footed = []
-    for device, name in [(n3, "XN3"), (n4, "XN4")] + [
-            (unit, unit["name"]) for unit in units[1:-1]]:
-        x = device["strips"][0]
-        if devices[name]["nets"][2] == "VSS":
-            drawing.strip(x, TAP / 2, device["bottom"])
-        else:
-            drawing.strip(x, level["NSRC"], device["bottom"])
-            drawing.via(x, level["NSRC"], 1, 2)
-            footed.append(x)
-    if footer:
-        for x in footer["strips"][0::2]:
-            drawing.strip(x, TAP / 2, footer["bottom"])
-        for x in footer["strips"][1::2]:
-            drawing.via(x, level["NSRC"], 1, 2)
-            footed.append(x)
-    if footed:
-        drawing.hbar(2, min(footed) - 0.15, max(footed) + 0.15, level["NSRC"])
     for unit in units[0], units[-1]:
         drawing.strip(unit["strips"][1], TAP / 2, unit["bottom"])
         y = drawing.gate_strap(unit["gates"], unit["bottom"], unit["top"], -1)
@@ -493,11 +470,6 @@ def mirror():
     y = drawing.gate_strap(nen["gates"], y_n, nen["top"], +1)
     drawing.box(METAL1, x_en - 0.145, y - 0.13, nen["gates"][0][1], y + 0.13)
     drawing.via(x_en, y, 1, 3)
-    if footer:
-        y_foot = drawing.gate_strap(footer["gates"], y_n, footer["top"], +1)
-        drawing.box(METAL1, x_en - 0.145, y_foot - 0.13,
-                    footer["gates"][0][1], y_foot + 0.13)
-        drawing.via(x_en, y_foot, 1, 3)
     drawing.box(METAL1, x_en - 0.145, y_en - 0.13, pen["gates"][0][1], y_en + 0.13)
     drawing.via(x_en, y_en, 1, 3)
     drawing.vbar(3, x_en, y - 0.1, y_en + 0.1)
