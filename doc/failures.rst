@@ -139,3 +139,155 @@ comparator's fast edges held the time step down in runs that did not need
 them. The top bench now runs its decks at a relative tolerance of 1e-3, the
 trim trials hold only the core, mirror and ladder, and the threshold is found
 from two rising staircases of amplitude in place of a bisection.
+
+1.16 Top bench read before the bias settled
+-------------------------------------------
+
+The first top bench read each trim trial 6 us after a cold start and each
+crystal run after 10 us. At tt and code 344 XO was 394 mV at the end of a
+trial and 531 mV after 60 us, and the balance amplitude moved from 422 mV
+to 395 mV with the run length. The servo needs tens of microseconds to
+move the gate DC, and every run started from the operating point without
+oscillation. The bench now settles one long trial (40 us) and starts every
+later trial and crystal run from the settled state of an earlier one, with
+``.ic`` on every node of core, mirror and ladder. With the first-cut core
+at tt the warm trials held XO within 0.2 mV from one window to the next.
+
+1.17 Warm-started logic run stopped
+-----------------------------------
+
+The first warm-started whole-circuit run with the logic stopped with
+"timestep too small" at the first clock edge (top bench, tt). The ``.ic``
+lines forced the ladder's switch-driver nodes to the levels of the trial's
+code while the logic, still in reset, drove another code. Those driver
+nodes now start from the operating point, and the run completes.
+
+1.18 Supply current with EN low
+-------------------------------
+
+With EN low the macro drew 27.2 uA (top bench, tt). The mirror and the
+ladder were off, but the squarer's self-biased inverters kept their class-A
+current and the comparator kept clocking. The comparator's clock inverter
+became a NAND of CLK and EN, which holds the StrongARM in reset, and a PMOS
+pulls the squarer's input to VDD, which leaves every stage at a rail. The
+current fell to 0.24 uA, the current of R_F, and the duty cycle (49.5 %)
+and the comparator's offset sigma (1.67 mV, 40 samples) stayed as they
+were (squarer and comparator benches, tt).
+
+1.19 Drawn mirror's ratio row
+-----------------------------
+
+The drawn mirror's own row first held the XO current over four times the
+PSUM diode current within 2 % with XO at its 0.55 V servo level. It read
+3.56 % at tt, 1.50 % at ss_cold and 5.93 % at ff_hot, on the schematic and
+the extracted layout alike. The XO half of the K = 4 pair sees up to 0.3 V
+more source-drain voltage than the diode, and channel-length modulation
+adds that current. Longer pairs were tried on scratch copies: 160u/1u and
+640u/1u gave 2.23, 0.92 and 4.19 %, 320u/1u and 1280u/1u gave 2.02, 0.77
+and 3.60 %. The systematic part is a gain error that the search absorbs
+like any other, so the row now holds the ratio with both halves at the same
+source-drain voltage, which is what the drawing and its matching set, and
+the bench prints the ratio at the servo level apart (``k_servo``).
+
+1.20 Layout rule errors
+-----------------------
+
+The first core drawing had four Metal1 notches (M1.b) where the tap PCells,
+which inset their Metal1, met at the ring's corners. A full Metal1 frame
+now covers the ring. With a 16-finger 24u/0.2u core, abutted tap PCells put
+their end contacts 0.16 um apart (Cnt.b, 12 errors). Each ring corner now
+leaves a 0.3 um gap closed with Activ, pSD and the substrate marker and no
+contacts. The first mirror drawing had six lone Metal2 pads of 0.058 um2
+under via stacks (M2.d, 0.144 um2 at least); they are now 0.30 by 0.52 um.
+
+1.21 Ladder radix, three attempts and the fix
+---------------------------------------------
+
+The first cut's adjacent weight ratios were 1.81 to 1.83 in the upper
+stages. A unit in weak inversion conducts about 10 % more per 100 mV of
+drain voltage even at 4 um of channel, and every dumped branch had its
+drain at VDD. Three attempts kept the dump at VDD (ladder bench): 14u/1.4u
+units gave a mean radix of 1.830 at tt, 16u/4u gave 1.801 at tt and 1.810
+at ss_cold, and 10u/10u gave 1.772 and 1.775 but needed 480 mV and left
+IN_LAD at 84 mV. The dump now goes into PDUMP, a PMOS diode like the PSUM
+diode, so out and dump drains sit alike, and the mean radix of stages 3 to
+10 is 1.7745 to 1.7831 at every corner and crossing.
+
+1.22 Ratio spread of the two lowest weights
+-------------------------------------------
+
+Units of 19.6 um2 gave sigma/mean of w2/w1 of 3.65 % over 40 samples at
+ss_cold, against 3.1 %. Weak-inversion mismatch scales with the gate area,
+and the units grew to 28u/2u (56 um2), which gave 2.05 %.
+
+1.23 LSB branch headroom with the gates at PSUM
+-----------------------------------------------
+
+With the unit gates at PSUM the LSB branch was 16.7 mV short of 5 UT at
+ff_hot and 38.6 mV short at ff, 1.08 V and 85 C, because the low threshold
+put N0 too close to PSUM. The gate line VGL is now PSUM, less the step
+between a dense and a sparse follower that grows with temperature like
+5 UT, plus one replica V_GS. The margin is +88.7 mV at ff_hot and +58.7 mV
+at the crossing (ladder bench).
+
+1.24 Gate-line bias in a positive loop
+--------------------------------------
+
+The first VGL generator was biased from a mirror of PSUM, which closed a
+positive loop through the ladder current. The core bench's AC operating
+point failed at ss_cold and code 1023, and ``op`` landed on false points.
+The generator is now fed through rhigh resistors switched by PMOS devices
+gated by PSUM.
+
+1.25 Code steps pulling the gate line
+-------------------------------------
+
+At ss_cold and 1.0 V a code step from 512 to 1023 drew the switched gates'
+charge from VGL, which fell from 0.63 to 0.38 V, IN_LAD fell to 20 mV, and
+ngspice stopped with "timestep too small". The switch drivers now run from
+VDRV, a replica copy of VGL.
+
+1.26 Dump side short of headroom
+--------------------------------
+
+At code 0 the dump diode carries the whole ladder, and the dump side of the
+LSB branch was about 30 mV shorter than the out side. The dump diode was
+doubled to 320u/0.5u.
+
+1.27 Ladder bench printing zeros
+--------------------------------
+
+A ladder transient that stopped early was padded by ``linearize``, and the
+bench printed zeros for the weights. The bench now checks the last time
+point before it reads anything, and reads each figure twice 5 us apart.
+
+1.28 Sink mirror ratio in weak inversion
+----------------------------------------
+
+A 5 um sink mirrored into a 20 um one gave a ratio of 10.8 instead of 4 in
+weak inversion. The generator's sinks are now built from equal 1 um
+fingers, which hold the ratio.
+
+1.29 Ladder and mirror current with EN low
+------------------------------------------
+
+The first VGL generator drew 1.34 uA at ff_hot with EN low. A header on the
+follower stack let about 300 nA leak through the follower gates, a footer
+under the mirror's sinks stopped ngspice with "timestep too small" at
+IREF, and a cap_cmim on IREF made that worse, so all three were taken out.
+Narrower generator sinks brought mirror and ladder to 1.02 uA at ff_hot,
+34 nA at tt and 0.2 nA at ss_cold (operating points with XO held at
+0.55 V).
+
+1.30 Comparator latch balanced with EN low
+------------------------------------------
+
+With EN low the whole circuit drew 2.25 uA at ss_cold and 1.47 uA at tt
+(top bench, extracted ladder, mirror and core transistor), against 0.24 uA
+in an earlier run. The StrongARM never decides while EN is low, so its NOR
+latch kept the balanced state of the operating point, Q and QB both at
+0.55 V, and drew 2.1 uA through itself and the output buffer. An enable
+inverter and one NMOS now clear Q while EN is low, which also gives the
+logic a defined "below target" reading. The macro then drew 0.12 uA at
+ss_cold, and the comparator's decisions and reset hold were unchanged
+(comparator bench, tt).

@@ -47,6 +47,13 @@ XMLN4 QB   Q    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 XMLP3 QBS  OP   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; mirrors XMLP1
 XMLP4 QB   Q    QBS  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; mirrors XMLP2
 
+* With EN low the StrongARM never decides, so Q is cleared. Left alone,
+* the latch can power up balanced with both outputs at mid-rail and draw
+* crowbar current through itself and the output buffer.
+XMEI  ENB  EN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; enable inverter, minimum
+XMEJ  ENB  EN   VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; enable inverter, minimum
+XMLR  Q    ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; clears Q against the off PMOS stack, minimum
+
 * ---------------------------------------------------------------
 * Output buffer
 * ---------------------------------------------------------------
