@@ -49,7 +49,7 @@ HUNTING_DIR          := build/hunting
 .PHONY: hunting
 
 # 500 us of crystal at the searched code of ss_cold and of ff_hot, one
-# core each, about 40 minutes. The bench is not in signoff/remxo.toml,
+# core each, about 25 minutes. The bench is not in signoff/remxo.toml,
 # so CI does not run it; a configuration that adds it is written here.
 hunting: all
 	@mkdir -p $(HUNTING_DIR)

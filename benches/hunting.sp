@@ -139,12 +139,12 @@ let xd_last = v(xcore.xd)[last]
 * ---------------------------------------------------------------
 * The crystal starts from those levels with its motional current at the
 * drive's peak, and runs 500 us at 1 ns, about 500,000 steps, which took
-* 25 to 30 minutes. The gate amplitude is half the peak-to-peak swing of
-* XI in each microsecond. The ripple is the peak-to-peak of those
-* amplitudes from 200 to 500 us over their mean, and the residual ripple
-* is the same after the straight line that fits them is taken away, so a
-* slow growth or decay at a code just off balance does not count as
-* hunting.
+* 25 minutes at ss_cold and at ff_hot. The gate amplitude is half the
+* peak-to-peak swing of XI in each microsecond. The ripple is the
+* peak-to-peak of those amplitudes from 200 to 500 us over their mean,
+* and the residual ripple is the same after the straight line that fits
+* them is taken away, so a slow growth or decay at a code just off
+* balance does not count as hunting.
 alterparam drive = 0
 alterparam warm = 1
 alterparam xi0 = $&xi_last

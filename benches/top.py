@@ -9,6 +9,12 @@ one (.ic on every node of core, mirror and ladder), so the servo only has
 to follow one code step. XO's DC is printed for each window, and a window
 counts as settled when XO's DC over it lies within SETTLED_MV of the level
 that the first, long run settled to.
+
+The bench makes 22 ngspice runs a corner. The longest are the two
+whole-circuit runs with the logic, 8 us at a step of at most 1 ns, which
+took 11,876 steps and about three CPU minutes at ss_cold on the extracted
+ladder, mirror and core transistor; the whole corner took about 20 CPU
+minutes there, with other runs sharing the machine.
 """
 import math
 import os

@@ -83,3 +83,148 @@ as such and is listed in ``signoff/pending`` until that part exists.
        to PSUM.
      - ``ladder.lsb_sat_mv`` (project row above zero) at every corner and the
        stretch row no_missing_code_1v0.
+
+2 Review of the first cut
+=========================
+
+The first cut was run at its corners and at two crossings, and the plan's
+section on the work after the first cut was reviewed from the requirements
+and the plan alone. Each finding below has its failing case, measured where
+it says so, its fix, and the row, run or later part that fails if it comes
+back. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - At ff_hot and code 256 the gate DC fell to the servo's output floor
+       (20 mV) and XO to 345 mV, so the core ran in triode at every gate
+       peak (drain margin -167 mV).
+     - critical
+     - The core moved to the kit's shortest channel, whose higher V_T keeps
+       the gate DC at balance above the servo's floor.
+     - Project rows core_xo_level (XO within 25 mV of 0.55 V with 400 mV at
+       the gate), core_gate_floor, core_saturation and core_settled on the
+       core bench, xo_level on the top bench at the searched code, and the
+       rneg row.
+   * - FC-2
+     - The top bench read the code and the balance amplitude 6 to 10 us
+       after a cold start, with XO still 150 mV short of its settled level.
+     - major
+     - Every trial and crystal run after the first is warm-started from a
+       settled state, and XO's DC is printed for each window.
+     - Project row settled_windows (``top.xo_window_error_mv``, every
+       window within 25 mV of the long run's settled level); ``amp_mv`` is
+       printed only when it holds.
+   * - FC-3
+     - The servo's phase margin was taken at code 1023 only; at ss_cold
+       code 0 gave 35.8 deg against 43.3 deg.
+     - major
+     - ``core.pm_deg`` is the lower of code 0 and code 1023.
+     - Row core_stability at every corner.
+   * - FC-4
+     - A servo crossing over near A/(2 pi nUT tau_env) lets the envelope and
+       the bias hunt together.
+     - major
+     - Crossover at least 50 kHz at code 0 and code 1023, and a reference
+       step with the crystal at balance.
+     - Project rows core_servo_crossover (at least 50 kHz, the lower of
+       code 0 and code 1023) and core_step_overshoot (under 25 %), and the
+       ``make hunting`` run outside CI. The envelope's ripple on the model
+       comes with the model and is listed in ``signoff/pending``.
+   * - FC-5
+     - Replayed with a first-order envelope, 0.8 % of targets ended more
+       than one LSB from the best code.
+     - minor
+     - Settle counts from the envelope time constant that the model
+       measures.
+     - The model bench's distance from the best code, which comes with the
+       model and is listed in ``signoff/pending``.
+   * - FC-6
+     - An EN rise inside the capture skew of the unsynchronised flops can
+       leave the kick running at code 0, so READY never rises.
+     - major
+     - EN synchronised like RST_N, and the kick drives all ones on every
+       cycle.
+     - The logic bench cases (kick entered at code 0, EN cycled with RST_N
+       high), which come with the logic bench and are listed in
+       ``signoff/pending``.
+   * - FC-7
+     - At ff_hot the agreement at code 512 compares a railed transistor
+       servo with a model servo that holds XO.
+     - major
+     - Agreement at one fixed code near the searched code, XO held on both
+       sides.
+     - The locked agreement row, listed in ``signoff/pending`` until the
+       model exists.
+   * - FC-8
+     - Settled runs of 20 to 60 us would have cost 38 to 80 CPU minutes a
+       corner in the top bench.
+     - major
+     - Warm starts in the top bench; the long transistor run is the
+       ``make hunting`` target outside CI; the model bench gets a fitted
+       servo.
+     - The top bench's run count and CPU time, stated in the bench.
+   * - FC-9
+     - Adjacent weight ratios of 1.81 to 1.83 in the upper stages against a
+       radix of 1.77.
+     - minor
+     - The dumped current goes into a diode like the PSUM diode, so the
+       out and dump drains sit alike.
+     - Project row ladder_radix (mean ratio of stages 3 to 10 within 1.74
+       to 1.80) at every corner.
+   * - FC-10
+     - At ff, 1.08 V and 85 C the LSB branch was 38.6 mV short of 5 UT.
+     - minor
+     - The ladder's gate bias VGL tracks process and temperature.
+     - Project rows ladder_headroom_low_supply and
+       ladder_dump_headroom_low_supply (ff_hot at 1.08 V), and the crossing
+       runs of ``make crossings``.
+   * - FC-11
+     - No mismatch run of the detector threshold, comparator offset at tt
+       only, no current with EN low, and a dead copy of the crystal in the
+       top bench.
+     - minor
+     - 40-sample threshold runs at tt and ss_cold, the offset at ss_cold
+       too, the EN-low current, the dead copy removed.
+     - Project rows threshold_mismatch and comparator_offset (tt and
+       ss_cold) and idd_disabled (at most 2 uA at every corner).
+   * - FC-12
+     - At ff, 1.08 V and 85 C the gate's trough reached -424 mV.
+     - minor
+     - The higher gate DC of FC-1 lifts the trough.
+     - Project row core_gate_trough (XI above -300 mV at codes bounding the
+       searched code) at every corner.
+
+3 Second review of the plan
+===========================
+
+Three further cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Failing case
+     - Result
+   * - 1
+     - A slow servo lets the amplitude hunt at 1 to 2 kHz, and no row would
+       show it.
+     - Fixed, as FC-4.
+   * - 2
+     - EN dropped without a reset leaves READY high with no clock, and EN
+       rising again runs no kick.
+     - Not built yet. The rule (EN low returns the logic to reset and
+       clears READY; EN rising runs the kick and samples LOAD and CODE_IN)
+       belongs to the logic, and the case is listed in ``signoff/pending``.
+   * - 3
+     - The servo's phase margin at code 0 is lower than at the largest
+       code.
+     - Fixed, as FC-3.
