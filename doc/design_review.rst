@@ -136,7 +136,9 @@ back. No limit was eased.
        step with the crystal at balance.
      - Project rows core_servo_crossover (at least 50 kHz, the lower of
        code 0 and code 1023) and core_step_overshoot (under 25 %), and the
-       ``make hunting`` run outside CI. The envelope's ripple on the model
+       ``make hunting`` run outside CI, recorded in REMXO envelope hunting
+       (residual ripple at most 0.015 % over 300 us at ss_cold and ff_hot,
+       schematic). The envelope's ripple on the model
        comes with the model and is listed in ``signoff/pending``.
    * - FC-5
      - Replayed with a first-order envelope, 0.8 % of targets ended more

@@ -291,3 +291,80 @@ inverter and one NMOS now clear Q while EN is low, which also gives the
 logic a defined "below target" reading. The macro then drew 0.12 uA at
 ss_cold, and the comparator's decisions and reset hold were unchanged
 (comparator bench, tt).
+
+1.31 Core gate DC under the servo's floor
+-----------------------------------------
+
+At ff_hot and code 256 the first cut's 64u/0.5u core needed its gate DC at
+20 mV with 400 mV at the gate, which is the servo's output floor, and XO
+fell to 345 mV, so the core ran in triode at every gate peak. In weak
+inversion the gate DC falls by about nUT ln I0(A/nUT) as the amplitude
+grows, and resizing W/L at one channel length only moves along one curve
+of negative resistance against gate DC. The core moved to the kit's
+shortest channel, whose higher threshold lifts the gate DC at balance, and
+the servo's output stage now keeps gain down to about 80 mV. At 24u/0.13u
+the small-signal negative resistance at the searched code was 238.9 ohm at
+ss, 1.08 V and 85 C, under the 240 ohm row (AC on core, mirror and ladder),
+so the core is 26u/0.13u, which gives 244.2 ohm there. At ff_hot the gate
+DC at balance is 142 mV (top bench, searched code 204) with 269 ohm, and
+the gate DC at code 128 sits 56 mV above the servo's floor (core bench).
+
+1.32 Servo margin at code 0 and a slow crossover
+------------------------------------------------
+
+The first cut's single-stage servo had 35.8 deg of phase margin at ss_cold
+and code 0. The core with C0 integrates from VB to XO above about 10 kHz,
+so the servo is now a degenerated PMOS pair into an NMOS mirror and a
+second NMOS stage, with a lag network (1 MOhm and 4.5 pF) that gives high
+gain only below 35 kHz. The margin is 64.6 to 67.9 deg, the lower of code 0
+and code 1023, and the crossover 139 to 156 kHz at the three corners, and a
+10 mV step of the reference with the crystal running overshoots by 4.4 to
+5.8 % (core bench, extracted core transistor).
+
+1.33 Crystal runs inheriting a bias from another amplitude
+----------------------------------------------------------
+
+The top bench's crystal runs from 0.8 and 1.2 times the threshold first
+started from the state settled at the threshold itself. The gate DC moves
+with the amplitude, and at tt XO's DC still changed by 38 mV between the
+last two 4 us windows (runs of the new core on the schematic). The crystal
+runs now start from trials settled at their own amplitude, and because a
+20 % step of drive takes the servo longer than a code step, those two
+trials run 14 us instead of 6 us. XO's DC then stayed within 10.9 to
+18.9 mV of its settled level in every window at the three corners.
+
+1.34 Top bench time on extracted netlists
+-----------------------------------------
+
+On the extracted ladder, mirror and core transistor the top bench took
+about 20 CPU minutes at ss_cold while other runs shared the machine, and a
+first whole sign-off run stopped it at its 20-minute limit. The plan gives
+the top bench 10 to 12 minutes a corner. The limit of the bench was raised
+to 30 minutes, and the bench's own time is not yet back within the plan.
+
+1.35 Core bench pitfalls
+------------------------
+
+Several faults of the core bench itself were met while the servo was
+designed, each on the schematic:
+
+- Gear integration at 2 ns with a 16 MHz drive put 0.53 uA through R_B and
+  read XO at 635 mV (ff_hot, code 256); trapezoidal integration gave
+  0.1 nA. Every run with a 16 MHz drive now uses trapezoidal integration.
+- With a lag capacitor of 2.3 pF (zero at 70 kHz) the servo had 52.3 deg of
+  margin and the reference step overshot by 26.8 % at ff_hot; 4.5 pF gives
+  64.5 deg and 5 to 10 %.
+- The drain margin with 400 mV at the gate read -71 mV at code 1023
+  (ff_hot). No search ends there at 400 mV, so the bench now reads the
+  drain margin at the code where the negative resistance is 1.2 ESR, the
+  highest code that the search reaches at 480 mV.
+- An analysis that failed left its old plot in place, and the phase margin
+  at code 1023 was printed equal to that of code 0. The bench destroys the
+  plots before each analysis and checks every measure against a sentinel.
+- Per-period averages snapped to the time grid put 1.5 mV of false ripple
+  on XO and 34 to 49 % of false overshoot on the reference step. The bench
+  now reads DC levels through filters and lets the crystal settle 5 us
+  before the step.
+- The first single-stage servo with the short core had a DC gain of 7 and
+  left XO at 567 to 601 mV. The output resistance of its weak-inversion
+  devices was too low, which led to the two-stage servo.

@@ -33,45 +33,94 @@ XI-+-> pkdet     | | mirror | |  cmp   |------>| remxo_ctrl (logic)       |--> R
 
 The table below gives the figures of the whole-circuit bench and the block
 benches at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and
--40 C, ff_hot at 1.32 V and 85 C).
-The figures come from the sign-off run `signoff run signoff/remxo.toml` of
-this revision, read from its spec table. Each is a schematic figure on
-transistors, since no block is drawn yet, and the model rows wait for the
+-40 C, ff_hot at 1.32 V and 85 C). They come from the sign-off run
+`signoff run signoff/remxo.toml` that `.ci/run` made on a clean clone of
+revision ad8a0df, read from its spec table. The core transistor, the mirror
+and the ladder are drawn, and every bench simulates them from their
+extracted layout (capacitance only). The detector, comparator and squarer
+are schematic transistors with estimated wire loads, so the top bench's
+figures are marked "schematic" by the sign-off. The model rows wait for the
 Verilog-A model. A limit marked (project) is the project's own row for the
-plan review's coverage.
+review's coverage.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Steady gate amplitude at the searched code (mV) | top | 408.7 | 400.3 | 397.5 | 320 to 480 |
-| Small-signal negative resistance at the code (ohm) | top | 301.0 | 334.8 | 285.4 | at least 240 |
-| Supply current at the code (uA) | top | 244.4 | | | at most 400 |
-| Searched code | top | 344 | | | |
+| Steady gate amplitude at the searched code (mV) | top | 429.9 | 431.8 | 425.3 | 320 to 480 |
+| Small-signal negative resistance at the code (ohm) | top | 276.0 | 296.2 | 269.2 | at least 240 |
+| Supply current at the code (uA) | top | 246.9 | | | at most 400 |
+| Supply current with EN low (uA) | top | 0.24 | 0.13 | 1.47 | at most 2 (project) |
+| Searched code | top | 358 | 644 | 204 | |
 | Threshold amplitude of detector and comparator (mV) | top | 419.6 | 419.6 | 419.6 | 360 to 440 (project) |
-| Power over loss, less one, from 0.8 a_th (%) | top | 23.8 | 23.6 | 27.9 | above 0 (project) |
-| One less power over loss, from 1.2 a_th (%) | top | 15.6 | 14.8 | 22.2 | above 0 (project) |
+| Power over loss, less one, from 0.8 a_th (%) | top | 25.3 | 26.1 | 24.4 | above 0 (project) |
+| One less power over loss, from 1.2 a_th (%) | top | 13.9 | 13.6 | 15.0 | above 0 (project) |
 | Wrong readings with the logic | top | 0 | 0 | 0 | 0 (project) |
-| Servo loop phase margin (deg) | core | 56.7 | 43.3 | 68.2 | at least 45 |
-| Core bias start-up (us) | core | 10.1 | 14.1 | 9.8 | at most 100 |
-| Core drain margin at the gate peak (mV) | core | 125.9 | 159.4 | -166.5 | above 0 (project) |
-| Least no-missing-code margin, 40 samples (%) | ladder | | 10.0 | | at least 0 |
-| The same at 1.0 V, 40 samples (%) | ladder | | 10.3 | | at least 0 (stretch) |
-| LSB branch beyond 5 UT (mV) | ladder | 70.2 | 167.1 | -16.7 | above 0 (project) |
-| Sigma/mean of w2/w1, 40 samples | ladder | | 0.0365 | | at most 0.031 (project) |
+| XO's DC at the code, crystal running (mV) | top | 538.3 | 532.1 | 535.4 | 525 to 575 (project) |
+| XO's DC in every window against its settled level (mV) | top | 10.9 | 18.5 | 18.9 | at most 25 (project) |
+| Servo loop phase margin, lower of code 0 and 1023 (deg) | core | 66.7 | 67.9 | 64.6 | at least 45 |
+| Servo crossover, lower of code 0 and 1023 (kHz) | core | 155.5 | 139.3 | 139.2 | at least 50 (project) |
+| XO's DC after a 10 mV reference step, overshoot (%) | core | 4.9 | 4.4 | 5.8 | at most 25 (project) |
+| Core bias start-up (us) | core | 36.9 | 55.2 | 27.0 | at most 100 |
+| Core drain margin at the gate peak (mV) | core | 52.0 | 67.7 | 49.1 | above 0 (project) |
+| XO's DC against 0.55 V, 400 mV at the gate (mV) | core | 4.0 | 2.3 | 6.1 | at most 25 (project) |
+| Gate DC above the servo's floor (mV) | core | 168.3 | 257.6 | 56.1 | above 0 (project) |
+| Lowest XI, 400 mV at the gate (mV) | core | -179 | -98 | -264 | at least -300 (project) |
+| Least no-missing-code margin, 40 samples (%) | ladder | | 20.0 | | at least 0 |
+| The same at 1.0 V, 40 samples (%) | ladder | | 20.1 | | at least 0 (stretch) |
+| Sigma/mean of w2/w1, 40 samples | ladder | | 0.0172 | | at most 0.031 (project) |
+| Mean radix of stages 3 to 10 | ladder | 1.783 | 1.779 | 1.776 | 1.74 to 1.80 (project) |
+| LSB branch beyond 5 UT (mV) | ladder | 71.6 | 56.6 | 88.7 | above 0 (project) |
+| The same at ff, 1.08 V, 85 C (mV) | ladder | | | 58.7 | above 0 (project) |
+| Ladder input above its sink's 150 mV (mV) | ladder | 222.9 | 119.3 | 340.4 | above 0 (project) |
 | Squarer duty cycle (%) | squarer | 49.5 | 49.6 | 50.0 | 45 to 55 |
-| Squarer loop phase margin (deg) | squarer | 60.1 | 52.6 | 63.5 | at least 45 |
+| Squarer loop phase margin (deg) | squarer | 60.1 | 52.6 | 63.6 | at least 45 |
 | Squarer start-up (us) | squarer | 9.9 | 9.9 | 9.9 | at most 100 |
-| Comparator offset sigma, 40 samples (mV) | cmp | 1.71 | | | at most 2.33 (project) |
+| Comparator offset sigma, 40 samples (mV) | cmp | 1.67 | 0.96 | | at most 2.33 (project) |
+| Threshold over 40 samples, tt and ss_cold (mV) | pkdet | 398.4 to 417.2 | | | 360 to 440 (project) |
 
 The threshold amplitude is the middle of a 4.9 mV bracket of a rising
 staircase, so equal values at three corners mean only that the threshold
-fell in the same bracket. The top bench measures the frequency at
-15.988 MHz, about 0.08 % below the loaded crystal frequency, which is the
-frequency warping of the trapezoidal step of 1 ns that the crystal runs use.
-The squarer's start-up is counted from the start of the 10 us supply ramp.
+fell in the same bracket. The top bench measures the frequency at 15.9885
+to 15.9893 MHz, about 0.08 % below the loaded crystal frequency, which is
+the frequency warping of the trapezoidal step of 1 ns that the crystal runs
+use. The squarer's start-up is counted from the start of the 10 us supply
+ramp.
+
+### 1.1 Drawn cells
+
+The core transistor, the mirror and the ladder are drawn by
+layout/remxo_layout.py from the kit's PCells. Each has a configuration of
+kind analog with DRC, LVS, extraction and one row on that block alone,
+and the ladder's holds the planted layout fault (a unit left off the gate
+strap, which LVS must catch). The figures below come from the same CI run.
+
+| Cell | Area (um2) | Wiring (fF) | DRC | LVS | Own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| remxo_core_fet | 85.1 | 7.6 | 0 errors | match | gm at 150 uA, VDS 0.55 V (mS), at least 1.62 | 2.22 | 2.48 | 2.07 |
+| remxo_mirror | 1814.6 | 186.8 | 0 errors | match | K = 4 ratio error at equal VDS (%), at most 2 | 0.03 | 0.00 | 1.01 |
+| remxo_ladder | 13662.7 | 854.8 | 0 errors | match | no-missing-code margin of the ladder alone (%), at least 0 | 24.2 | 24.8 | 24.8 |
+
+The planted layout fault was caught by LVS in the same run. The layout
+pictures below are made by `make layout-png` from the GDS.
+
+![core transistor](doc/img/remxo_core_fet.png)
+![mirror](doc/img/remxo_mirror.png)
+![ladder](doc/img/remxo_ladder.png)
+
+### 1.2 Open items
 
 Every row of the specification that is not met yet, and every part that is
 not built yet, is listed with its reason in `signoff/pending`, which CI
-prints.
+prints. Besides the model, logic, flow, noise and datasheet parts, these
+are three misses at corner crossings (the squarer's loop margin of 43.5 deg
+at ss with bcs passives, a squarer bench that stops at ff with wcs
+passives, the core bench's settling guard at two crossings) and the top
+bench's CPU time, about 20 minutes a corner on the extracted cells against
+the plan's 12.
+
+The verdicts of that run were `SIGNOFF OPEN` for signoff/remxo.toml (lock
+and the planted comparator fault passed, every failing row is pending) and
+`SIGNOFF PASS` for the three drawn cells. It took 43 minutes on 8 cores
+(152 CPU minutes).
 
 ## 2 Use
 
@@ -83,19 +132,26 @@ and every test, the measurement library's and the sign-off, runs with
 
     make test
 
-`make sim-BENCH CORNER=ss_cold` runs one block bench at one corner.
+`make sim-BENCH CORNER=ss_cold` runs one block bench at one corner. Two
+longer runs stay outside CI, and their figures are recorded in doc/:
+`make crossings` runs the block benches at the corner crossings (REMXO
+corner crossings), and `make hunting` runs the crystal for 500 us on
+transistors at the searched code of ss_cold and ff_hot (REMXO envelope
+hunting). `make layout-png` redraws the layout pictures.
 
 ## 3 Tools
 
 The sign-off command `signoff` is a tool that the project needs. It is
 installed on the chip machine and is not part of this repository. It runs
 the benches at the corners of the locked limits file, holds every figure to
-the specification and plants the faults of `signoff/remxo.toml`. Its last
-line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand
-in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+the specification, checks the drawn cells' DRC and LVS, simulates their
+extracted netlists, and plants the faults of the configurations in
+signoff/. Its last line is the verdict, and only `SIGNOFF PASS` is signed
+off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 The simulations use ngspice 45 with the kit's OSDI models, the logic runs
-in ngspice through d_cosim with Icarus Verilog, and the library needs
+in ngspice through d_cosim with Icarus Verilog, the layout is drawn by
+KLayout's Python module from the kit's PCells, and the library needs
 Python 3 with NumPy and pytest (`requirements.txt`). `.ci/run` installs what
 a fresh machine lacks and runs `make test`.
 
@@ -105,8 +161,10 @@ a fresh machine lacks and runs `make test`.
 |---|---|
 | ip/ | one SPICE subcircuit a block, and remxo_top |
 | benches/ | ngspice decks and the whole-circuit command bench |
+| layout/ | the klayout.db script that draws the core transistor, mirror and ladder |
 | rtl/ | remxo_ctrl, its d_cosim wrapper and build rules |
 | remxo/ | measurement library |
 | tests/ | library tests, planted faults |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | plan review findings, design failures |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| crossings/ | corner crossings for `make crossings` |
+| doc/ | review findings, design failures, crossings, layout pictures |
