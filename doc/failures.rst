@@ -10,7 +10,9 @@ REMXO design failures
 ==========
 
 Each design failure met while the blocks were built is kept here with its
-cause and its fix. Figures name the run that showed them.
+cause and its fix. Figures name the run that showed them, and are schematic
+transistor figures unless the entry says that the drawn cells were
+simulated from their extracted layout.
 
 1.1 Ladder radix above 1.77
 ---------------------------
@@ -307,7 +309,8 @@ the small-signal negative resistance at the searched code was 238.9 ohm at
 ss, 1.08 V and 85 C, under the 240 ohm row (AC on core, mirror and ladder),
 so the core is 26u/0.13u, which gives 244.2 ohm there. At ff_hot the gate
 DC at balance is 142 mV (top bench, searched code 204) with 269 ohm, and
-the gate DC at code 128 sits 56 mV above the servo's floor (core bench).
+the gate DC at code 128 sits 56 mV above the servo's floor (core bench),
+both in the clean-clone sign-off run with the drawn cells extracted.
 
 1.32 Servo margin at code 0 and a slow crossover
 ------------------------------------------------
@@ -331,15 +334,17 @@ last two 4 us windows (runs of the new core on the schematic). The crystal
 runs now start from trials settled at their own amplitude, and because a
 20 % step of drive takes the servo longer than a code step, those two
 trials run 14 us instead of 6 us. XO's DC then stayed within 10.9 to
-18.9 mV of its settled level in every window at the three corners.
+18.9 mV of its settled level in every window at the three corners (the
+clean-clone sign-off run, drawn cells extracted).
 
 1.34 Top bench time on extracted netlists
 -----------------------------------------
 
 On the extracted ladder, mirror and core transistor the top bench took
 about 20 CPU minutes at ss_cold while other runs shared the machine, and a
-first whole sign-off run stopped it at its 20-minute limit. The plan gives
-the top bench 10 to 12 minutes a corner. The limit of the bench was raised
+first whole sign-off run stopped it at its 20-minute limit. REMXO
+architecture (sections 5 and 8) gives the top bench 10 to 12 minutes a
+corner. The limit of the bench was raised
 to 30 minutes, and the bench's own time is not yet back within the plan.
 
 1.35 Core bench pitfalls
