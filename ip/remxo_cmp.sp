@@ -7,7 +7,7 @@
 * Clock gate
 * ---------------------------------------------------------------
 * CLKB is NAND(CLK, EN). With EN low it stays high, which holds the
-* StrongARM in reset and the latch in its state while CLK runs on.
+* StrongARM in reset while CLK runs on.
 XMCN  CLKB CLK  CLKN VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.34p ps=4.68u  pd=2.34u  ; two in series, twice the inverter's 1 um for the same edge
 XMEN  CLKN EN   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.34p ad=0.68p ps=2.34u  pd=4.68u  ; series with XMCN
 XMCP  CLKB CLK  VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; twice the NMOS for a balanced edge
