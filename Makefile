@@ -7,11 +7,13 @@ CORNER  ?= tt
 
 .PHONY: all test pytest signoff sim-top clean
 
-all: rtl layout
+all: rtl layout model
 
 include rtl/rtl.mk
+include model/model.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include doc/plots.mk
 
 # ---------------------------------------------------------------
 # Tests

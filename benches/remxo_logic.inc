@@ -5,10 +5,14 @@
 * its own .vvp build by an absolute path ($ROOT under signoff), e.g.
 *   .model remxo_ctrl_model d_cosim simulation="ivlng" delay=200p
 *   + sim_args=["$ROOT/build/rtl/remxo_ctrl_bench.vvp"]
+*
+* remxo_logic drives its outputs through kit buffers, for transistor
+* benches. remxo_logic_bridge stops at the bridges, for the model bench,
+* whose runs are too long to carry eleven transistor buffers.
 
-.subckt remxo_logic CLK RST_N EN LOAD CMP
+.subckt remxo_logic_bridge CLK RST_N EN LOAD CMP
 + CODE_IN9 CODE_IN8 CODE_IN7 CODE_IN6 CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
-+ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 READY VDD VSS
++ a_code9 a_code8 a_code7 a_code6 a_code5 a_code4 a_code3 a_code2 a_code1 a_code0 a_ready
 
 * ---------------------------------------------------------------
 * Inputs
@@ -36,8 +40,6 @@ ACTRL [d_clk d_rst_n d_en d_load d_cmp
 * ---------------------------------------------------------------
 * Outputs
 * ---------------------------------------------------------------
-* Each output leaves through a kit buffer on VDD, so the ladder switches
-* see real edges and a real source impedance.
 AOUT [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_ready]
 +    [a_code9 a_code8 a_code7 a_code6 a_code5 a_code4 a_code3 a_code2 a_code1 a_code0 a_ready]
 +    remxo_logic_out
@@ -50,6 +52,20 @@ AOUT [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_
 + t_rise     = 100p
 + t_fall     = 100p
 
+.ends remxo_logic_bridge
+
+* ---------------------------------------------------------------
+* Buffered outputs
+* ---------------------------------------------------------------
+* Each output leaves through a kit buffer on VDD, so the ladder switches
+* see real edges and a real source impedance.
+.subckt remxo_logic CLK RST_N EN LOAD CMP
++ CODE_IN9 CODE_IN8 CODE_IN7 CODE_IN6 CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
++ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 READY VDD VSS
+XBRIDGE CLK RST_N EN LOAD CMP
++ CODE_IN9 CODE_IN8 CODE_IN7 CODE_IN6 CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
++ a_code9 a_code8 a_code7 a_code6 a_code5 a_code4 a_code3 a_code2 a_code1 a_code0 a_ready
++ remxo_logic_bridge
 XB9  CODE9 a_code9 VDD VSS sg13g2_buf_1
 XB8  CODE8 a_code8 VDD VSS sg13g2_buf_1
 XB7  CODE7 a_code7 VDD VSS sg13g2_buf_1

@@ -31,7 +31,7 @@ from remxo import measure               # noqa: E402
 from remxo.search import sar_search     # noqa: E402
 
 # ---------------------------------------------------------------
-# Crystal and bench constants
+# Crystal, as in crystal.inc, and bench constants
 # ---------------------------------------------------------------
 ESR          = 80.0
 L_MOTIONAL   = 9.9e-3
@@ -42,9 +42,6 @@ F_SERIES     = 1 / (2 * math.pi * math.sqrt(L_MOTIONAL * C_MOTIONAL))
 F_LOADED     = F_SERIES * (1 + C_MOTIONAL / (2 * (C_SHUNT + C_LOAD)))
 PERIOD       = 1 / F_LOADED
 BITS         = 10
-VREF         = 0.8
-IREF         = 10e-6
-CLK_PERIOD   = 1e-6
 
 # detector drive level, and a first guess of gate swing per motional ampere
 GATE_DC         = 0.3
@@ -172,7 +169,7 @@ RUNS = []
 def state_nodes():
     """Nodes of core, mirror and ladder, read from one operating point."""
     name = f"nodes_{len(RUNS):02d}"
-    body = deck_head("node list") + supplies() + code_sources(0) + trial_instance() + "\n".join([
+    body = deck_head("node list") + supplies(stages=False) + code_sources(0) + trial_instance() + "\n".join([
         ".control",
         "op",
         "print all",
@@ -215,34 +212,25 @@ def initial_conditions(state):
 # ---------------------------------------------------------------
 # Bench pieces
 # ---------------------------------------------------------------
-def supplies(enable=True):
-    """Macro supply VDD apart from the bench's logic supply VDDL."""
-    return "\n".join([
-        f"VDD     vdd      0        dc {VDD}",
-        f"VDDL    vddl     0        dc {VDD}",
-        "VSS     vss      0        dc 0",
-        f"VIREF   iref_sup 0        dc {VDD}",
-        f"IREF    iref_sup iref     dc {IREF}",
-        "RIREF   iref_sup iref     10meg",
-        f"VREFS   vref_src 0        dc {VREF}",
-        "RVREF   vref_src vref     10k",
-        f"VENS    en_src   0        dc {VDD if enable else 0}",
-        "REN     en_src   en       1k",
-        f"VCLKS   clk_src  0        pulse(0 {VDD} {CLK_PERIOD / 2} 1n 1n "
-        f"{CLK_PERIOD / 2 - 1e-9} {CLK_PERIOD})",
-        "XBCLK   clk      clk_src  vddl vss sg13g2_buf_1",
-        "XBOUT   clk_buf  clk_out  vddl vss sg13g2_buf_1",
-        "XBCMP   cmp_buf  cmp      vddl vss sg13g2_buf_1",
-        ""])
+def supplies(enable=True, stages=True):
+    """Macro supply VDD apart from the bench's logic supply VDDL, held from the start.
+
+    stages adds the kit buffers on the clock and the outputs, which only
+    decks with the comparator or the squarer need.
+    """
+    lines = [
+        f".param enable = {1 if enable else 0}",
+        ".param supply_start = 1",
+        ".param supply_ramp = 1n",
+        f".include {ROOT / 'benches/supplies.inc'}",
+    ]
+    if stages:
+        lines.append(f".include {ROOT / 'benches/stages.inc'}")
+    return "\n".join(lines + [""])
 
 
 def code_sources(code):
-    lines = []
-    for bit in range(BITS):
-        level = VDD if code >> bit & 1 else 0.0
-        lines.append(f"VCODE{bit} code{bit}_src 0 dc {level}")
-        lines.append(f"RCODE{bit} code{bit}_src code{bit} 1k")
-    return "\n".join(lines) + "\n"
+    return f".param code = {code}\n.include {ROOT / 'benches/codes.inc'}\n"
 
 
 def codes():
@@ -362,7 +350,7 @@ def window_levels(t, xi, xo, stop, length):
 # ---------------------------------------------------------------
 # Large-signal negative resistance with a sinusoidal motional current
 # ---------------------------------------------------------------
-def rneg_trial(code, drive, nodes, state=None, run_us=TRIAL_US):
+def rneg_trial(code, drive, nodes, state=None, run_us=TRIAL_US, circuit=None, step_ns=TRIAL_STEP_NS, method="gear"):
     """Core, mirror and ladder at code, the motional arm a sine current.
 
     At the crystal's Q the motional current is a pure sine, so the arm is
@@ -370,7 +358,9 @@ def rneg_trial(code, drive, nodes, state=None, run_us=TRIAL_US):
     once the bias has followed. A cold trial ramps the drive in from the
     operating point and runs SETTLE_US; a warm one starts from state at
     full drive and runs run_us. The drive is a cosine, which starts the
-    capacitor voltages at their mean.
+    capacitor voltages at their mean. circuit replaces core, mirror and
+    ladder, as the model bench does with its fitted core, and step_ns and
+    method let it match the integration of its start-up runs.
     """
     name = f"trial_{len(RUNS):02d}"
     stop = (SETTLE_US if state is None else run_us) * 1e-6
@@ -382,11 +372,11 @@ def rneg_trial(code, drive, nodes, state=None, run_us=TRIAL_US):
     else:
         arm = f"{drive} * cos(2 * pi * {F_LOADED} * time)"
         warm = initial_conditions(state)
-    body = deck_head("large-signal trial") + supplies() + code_sources(code) + trial_instance() + warm + "\n".join([
+    body = deck_head("large-signal trial", method) + supplies(stages=False) + code_sources(code) + (circuit or trial_instance()) + warm + "\n".join([
         f"CSHUNT xi xo {C_SHUNT}",
         f"BARM   xi xo i = {arm}",
         ".control",
-        f"tran 1n {stop:.9g} {start - length:.9g} {TRIAL_STEP_NS}n",
+        f"tran 1n {stop:.9g} {start - length:.9g} {step_ns}n",
         f"meas tran idd avg i(vdd) from={start:.9g} to={stop:.9g}",
         "echo \"idd = $&idd\"",
         *state_measures(nodes, stop),
@@ -434,19 +424,8 @@ def rneg_small_signal(code):
 # Whole circuit with the crystal, from a start amplitude
 # ---------------------------------------------------------------
 def crystal(kick):
-    """Crystal whose motional current starts at kick.
-
-    IKICK holds the current in LM at the operating point and is released
-    in one nanosecond, so the arm starts at that current.
-    """
-    return "\n".join([
-        f"CSHUNT  xi   xo   {C_SHUNT}",
-        "VARM    xi   xa   dc 0",
-        f"RM      xa   xm1  {ESR}",
-        f"LM      xm1  xm2  {L_MOTIONAL}",
-        f"CM      xm2  xo   {C_MOTIONAL}",
-        f"IKICK   xm2  xm1  pwl(0 {kick} 1n 0)",
-        ""])
+    """Crystal whose motional current starts at kick."""
+    return f".param kick = {kick}\n.include {ROOT / 'benches/crystal.inc'}\n"
 
 
 def crystal_run(code, kick, state, logic=False):
@@ -641,9 +620,14 @@ def main():
     print(f"note: {len(RUNS)} ngspice runs")
 
 
-if __name__ == "__main__":
+def run_bench(entry, label):
+    """Run a command bench's main, and exit 1 with the reason when it fails."""
     try:
-        main()
+        entry()
     except (BenchError, measure.MeasureError, OSError) as error:
-        print(f"top bench failed: {error}", file=sys.stderr)
+        print(f"{label} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_bench(main, "top")

@@ -32,7 +32,8 @@ as such and is listed in ``signoff/pending`` until that part exists.
      - A slow servo holds XO at 0.55 V and drives the gate through R_B.
      - ``core.xo_min_mv`` and ``core.vds_margin_mv`` (project row above zero)
        and ``core.pm_deg`` (row core_stability) at every corner; the
-       agreement row comes with the Verilog-A model.
+       Verilog-A core takes the drain voltage, and the locked agreement row
+       compares model and transistors at every corner.
    * - DR-2
      - Follower and replica at equal current density put the threshold at
        464 to 491 mV.
@@ -64,9 +65,11 @@ as such and is listed in ``signoff/pending`` until that part exists.
      - major
      - LOAD runs the kick too. READY is asserted only after the kick saw the
        comparator read above target, and a kick timeout restarts the kick.
-     - The RTL implements it. The logic bench (LOAD case, a comparator that
-       never reads above) and the model bench's LOAD start come with the
-       logic bench and the model, and are pending until then.
+     - Row logic_bench: the logic bench's LOAD starts (READY only after a
+       reading above, the code equal to CODE_IN) and its runs with no
+       crystal (the kick restarts, READY never rises). Project rows
+       load_startup and load_amplitude: the model bench's LOAD start from
+       rest with the searched code, at every corner.
    * - DR-6
      - 4 um2 units give sigma(w2/w1) of 6.5 % and a bit-2 margin under
        2 sigma, so 40 samples pass with a probability of 0.25 to 0.40.
@@ -138,33 +141,37 @@ back. No limit was eased.
        code 0 and code 1023) and core_step_overshoot (under 25 %), and the
        ``make hunting`` run outside CI, recorded in REMXO envelope hunting
        (residual ripple at most 0.015 % over 300 us at ss_cold and ff_hot,
-       schematic). The envelope's ripple on the model
-       comes with the model and is listed in ``signoff/pending``.
+       schematic). Project row envelope_ripple: the envelope's spread over
+       the 1 ms after READY in the model bench's start-up run, at every
+       corner.
    * - FC-5
      - Replayed with a first-order envelope, 0.8 % of targets ended more
        than one LSB from the best code.
      - minor
      - Settle counts from the envelope time constant that the model
        measures.
-     - The model bench's distance from the best code, which comes with the
-       model and is listed in ``signoff/pending``.
+     - Project row search_distance: the model bench's searched code against
+       the model's own best code, in LSB weights, at every corner. The
+       logic bench checks the same on 64 targets of a behavioural
+       envelope.
    * - FC-6
      - An EN rise inside the capture skew of the unsynchronised flops can
        leave the kick running at code 0, so READY never rises.
      - major
      - EN synchronised like RST_N, and the kick drives all ones on every
        cycle.
-     - The logic bench cases (kick entered at code 0, EN cycled with RST_N
-       high), which come with the logic bench and are listed in
-       ``signoff/pending``.
+     - Row logic_bench: the cases of a kick entered at code 0, of EN
+       cycled with RST_N high and of short EN pulses at awkward phases, and
+       the planted fault ``logic_lsb_left_set``.
    * - FC-7
      - At ff_hot the agreement at code 512 compares a railed transistor
        servo with a model servo that holds XO.
      - major
      - Agreement at one fixed code near the searched code, XO held on both
        sides.
-     - The locked agreement row, listed in ``signoff/pending`` until the
-       model exists.
+     - The locked agreement row at the top bench's searched code of each
+       corner, with project row agreement_xo_level (XO within 25 mV of
+       0.55 V in every trial of model and transistors).
    * - FC-8
      - Settled runs of 20 to 60 us would have cost 38 to 80 CPU minutes a
        corner in the top bench.
@@ -172,7 +179,8 @@ back. No limit was eased.
      - Warm starts in the top bench; the long transistor run is the
        ``make hunting`` target outside CI; the model bench gets a fitted
        servo.
-     - The top bench's run count and CPU time, stated in the bench.
+     - The top and model benches' run counts and CPU time, stated in the
+       benches; the model's servo is fitted (project row model_servo_fit).
    * - FC-9
      - Adjacent weight ratios of 1.81 to 1.83 in the upper stages against a
        radix of 1.77.
@@ -223,9 +231,10 @@ Three further cases were found by reading the plan and the specification.
    * - 2
      - EN dropped without a reset leaves READY high with no clock, and EN
        rising again runs no kick.
-     - Not built yet. The rule (EN low returns the logic to reset and
-       clears READY; EN rising runs the kick and samples LOAD and CODE_IN)
-       belongs to the logic, and the case is listed in ``signoff/pending``.
+     - Fixed. EN low returns the logic to its reset state and clears
+       READY, and EN rising runs the kick and samples LOAD and CODE_IN.
+       Row logic_bench covers it (EN cycled with RST_N high, EN low in the
+       middle of a search).
    * - 3
      - The servo's phase margin at code 0 is lower than at the largest
        code.

@@ -373,3 +373,114 @@ designed, each on the schematic:
 - The first single-stage servo with the short core had a DC gain of 7 and
   left XO at 567 to 601 mV. The output resistance of its weak-inversion
   devices was too low, which led to the two-stage servo.
+
+1.36 Model servo slewing at its output range
+--------------------------------------------
+
+The first Verilog-A servo limited the drive of its dominant pole to the
+output range. The pole lies at 351 Hz, so the servo could slew only about
+2.6 mV/us, against about 0.2 V/us for the transistor servo, whose tail
+current charges its lag capacitor. Cold model trials at tt ended with XO at
+200 to 225 mV and the gate DC at 600 mV (model bench, extracted core
+transistor fitted). The drive is now linear, and the pole's state alone is
+held within 0.1 V of the output range. The same trials then settled with XO
+at 547 mV.
+
+1.37 Model servo fit and the bias resistor
+------------------------------------------
+
+A servo fit of one zero over two poles up to 30 MHz left 7.5 dB of RMS
+error, because the transistor servo has two poles near 1.5 MHz and falls
+steeply above them. The model servo has a third pole and is fitted up to
+3 MHz, which leaves 0.87 dB at tt. R_B was first taken from XI's admittance
+at 1 kHz with XO held, which also holds the servo's own output impedance and
+read 1.77 MOhm. R_B and the XO divider are now simulated alone, as drawn in
+the core's schematic (220.5 kOhm and 2.203 MOhm at tt).
+
+1.38 Model run time
+-------------------
+
+The first start-up run on the model took 6.4 minutes for 12.5 ms. The kit
+buffers on the clock and on the logic's eleven outputs were evaluated at
+every step of a 16 MHz run, and d_cosim through Icarus spent half of each
+step exchanging with its simulator thread. The model runs now drive the
+clock through a resistor and take the logic's outputs from its bridges, the
+logic is compiled by Verilator for these runs (0.3 ms of start-up took 3.6 s
+of CPU against 7.6 s through Icarus), and only the detector's outputs, XO's
+low-passed DC and the digital levels are saved on a 1 us grid.
+
+1.39 Model at zero supply
+-------------------------
+
+With the supply ramp starting from zero, XO had no DC path in the model and
+the operating point reported a singular matrix at XO. The transistor servo's
+XO divider (2.2 MOhm to VSS) was missing from the model, which now carries it
+at its simulated value.
+
+1.40 Logic before the enable rules
+----------------------------------
+
+The logic of the first cut gave 33 failures in the logic bench: CODE_IN was
+applied at the end of the kick instead of when the kick was entered, an
+unsynchronised EN put the code at 1023 one edge after EN rose, and a kick
+that found code 0 stayed there. EN now has its own two-flop synchroniser in
+parallel with the reset synchroniser, the kick drives all ones on every
+cycle, and LOAD and CODE_IN are held in a register taken when the kick is
+entered.
+
+The first reset test missed a flop without a reset, because Icarus let an
+unknown RST_N with a running clock pass through. The test now starts the
+clock only once RST_N is low.
+
+1.41 Searched code far from the model's best code
+-------------------------------------------------
+
+The model bench compares the code of its start-up run with the code that
+the same search finds on the same model from settled trials. Three attempts
+are recorded, and the row search_distance (at most 1 LSB) stays unmet.
+
+1. Settle floor of 100 cycles and 143 cycles a bit, the logic of the first
+   cut (model bench at tt, extracted cells fitted): code 388 against a best
+   code of 326, 20.7 LSB, with READY at 8.70 ms.
+2. Settle floor of 250 cycles, the longest floor that keeps about 1 ms of
+   the 12 ms budget (logic bench with a first-order envelope of 0.25 ms:
+   1.23 % of 4000 replayed targets outside one LSB): 16.9, 19.8 and 12.1 LSB
+   at tt, ss_cold and ff_hot (codes 365, 637 and 205 against 332, 598 and
+   176), with READY at 10.09 to 10.41 ms.
+3. A floor of 500 cycles brings every target of the behavioural logic bench
+   within one LSB, but its start-up takes 12.1 to 13.4 ms, over the
+   specification's 12 ms, so it was not put into the logic.
+
+The model shows why the second attempt still misses. Fitted from its growth
+from 0.7 of the threshold, the envelope settles with 215 to 220 us, close to
+2 L_m/ESR. After the search's code steps, however, its approach to balance
+is far slower: at code 384 at tt it rose to 431 mV, fell to 422 mV and rose
+again to 438 mV over 3.8 ms, and at the end of the start-up run the
+amplitude at the found code was 415.8 mV and rising by 0.3 % in the
+millisecond after READY, while a LOAD start from rest with the same code
+reaches 441.1 mV and trials on the model put that code's balance near
+440 mV. Trials read during that slow approach keep bits whose settled
+amplitude is above the threshold, and the sub-binary redundancy can only
+undo bits reset wrongly, never bits kept wrongly. The calibrated amplitude
+stays inside its limits (415 to 416 mV at READY, 438 to 441 mV after a LOAD
+start), so the cost of the miss is about 6 % of amplitude and current. The
+slow mode was seen on the model only, and has not yet been run on
+transistors at the length it needs.
+
+1.42 Phase noise above the stretch limit
+----------------------------------------
+
+The noise bench estimates -135.0 to -135.1 dBc/Hz at 1 kHz at the three
+corners (an estimate from .noise on the extracted core transistor, mirror
+and ladder), against the stretch limit of -140 dBc/Hz. The white part alone
+gives -141.4 to -142.3 dBc/Hz. The rest is flicker noise of the mirror
+(XP0 48 %, XN0 32 %, XP1 12 % and XN1 5 % of the current noise at 1 kHz),
+which changes the core's transconductance and pulls the frequency through
+C0. Four ways of estimating the pulling were tried before the one kept:
+Leeson's flicker corner of the core itself (-104.7 dBc/Hz, rejected because
+the servo holds the core's current), XI and XO forced through chokes
+(-117.6 dBc/Hz, rejected because forcing XI changes the core's current), a
+trim source that also carried DC and moved the operating point, and the
+final AC-only trim at balance. Lowering the mirror's relative current noise
+by about 8 dB (more gate area and stronger inversion in XP0, XP1, XN0 and
+XN1, within PSUM's headroom at ss_cold) was not tried.

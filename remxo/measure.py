@@ -231,3 +231,143 @@ def balance_amplitude(first, second, esr):
         raise MeasureError("the two points do not bracket the balance")
     share = (1 / esr - 1 / r_one) / (1 / r_two - 1 / r_one)
     return a_one + share * (a_two - a_one)
+
+
+# ---------------------------------------------------------------
+# Envelope
+# ---------------------------------------------------------------
+ENVELOPE_GRID = 256
+
+
+def envelope(t, v, t_start, t_stop, period):
+    """Amplitude of each whole period from t_start, and its mid time.
+
+    Each period is interpolated onto a uniform grid of ENVELOPE_GRID
+    steps, and its amplitude is half its peak-to-peak swing. The window
+    must hold at least one whole period and eight simulator points a
+    period, because fewer points alias the swing.
+    """
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError("period must be positive")
+    if not (math.isfinite(t_start) and math.isfinite(t_stop)):
+        raise MeasureError("window must be finite")
+    count = math.floor((t_stop - t_start) / period + 1e-9)
+    if count < 1:
+        raise MeasureError("the window holds no whole period")
+    end = t_start + count * period
+    _window(t, v, t_start, min(end, t_stop), least=8 * count)
+    t = np.asarray(t, dtype=float)
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time falls")
+    grid = t_start + period * np.linspace(0, count, ENVELOPE_GRID * count + 1)
+    values = np.interp(grid, t, np.asarray(v, dtype=float))
+
+    # rows share their end points
+    index = np.arange(count)[:, None] * ENVELOPE_GRID + np.arange(ENVELOPE_GRID + 1)[None, :]
+    rows = values[index]
+    amplitudes = (rows.max(axis=1) - rows.min(axis=1)) / 2
+    middles = t_start + period * (np.arange(count) + 0.5)
+    return middles, amplitudes
+
+
+def envelope_ripple_pct(t, v, t_start, t_stop, period):
+    """Spread of the per-period amplitude over its mean, in percent."""
+    _, amplitudes = envelope(t, v, t_start, t_stop, period)
+    if amplitudes.size < 2:
+        raise MeasureError("ripple needs at least two whole periods")
+    mean = float(np.mean(amplitudes))
+    if mean <= 0:
+        raise MeasureError("no oscillation in the window")
+    return 100.0 * float(np.max(amplitudes) - np.min(amplitudes)) / mean
+
+
+def _settling_fit(times, values, tau):
+    decay = np.exp(-times / tau)
+    matrix = np.column_stack([np.ones_like(times), decay])
+    solution, _, _, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    residual = values - matrix @ solution
+    return float(np.dot(residual, residual)), solution
+
+
+def envelope_time_constant(t_env, a_env, least_spans=2.0, worst_residual=0.1):
+    """First-order fit a(t) = a_inf + (a0 - a_inf) exp(-t/tau) to an envelope.
+
+    Least squares over tau, with a_inf and a0 solved linearly at each
+    trial tau. Returns (tau, a_inf). The fit is refused when the envelope
+    spans fewer than least_spans time constants, when tau is shorter than
+    two envelope steps, when the envelope does not change, and when the
+    rms residual exceeds worst_residual of the fitted change, which is
+    how an envelope that rings or hunts shows.
+    """
+    times = np.asarray(t_env, dtype=float)
+    values = np.asarray(a_env, dtype=float)
+    if times.shape != values.shape or times.ndim != 1:
+        raise MeasureError("envelope time and amplitude differ in shape")
+    if times.size < 6:
+        raise MeasureError("too few envelope points to fit")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("envelope holds nan or inf")
+    steps = np.diff(times)
+    if np.any(steps <= 0):
+        raise MeasureError("envelope time does not rise")
+    span = float(times[-1] - times[0])
+    spread = float(np.max(values) - np.min(values))
+    if spread <= 1e-9 * max(float(np.max(np.abs(values))), 1e-30):
+        raise MeasureError("the envelope does not change")
+
+    # coarse scan of log tau, then golden section around the best
+    relative = times - times[0]
+    step = float(np.median(steps))
+    trials = np.geomspace(step / 4, 100 * span, 400)
+    errors = [_settling_fit(relative, values, tau)[0] for tau in trials]
+    best = int(np.argmin(errors))
+    if best in (0, trials.size - 1):
+        raise MeasureError("no settling time constant within the record")
+    low, high = math.log(trials[best - 1]), math.log(trials[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        first = high - ratio * (high - low)
+        second = low + ratio * (high - low)
+        if _settling_fit(relative, values, math.exp(first))[0] <= \
+                _settling_fit(relative, values, math.exp(second))[0]:
+            high = second
+        else:
+            low = first
+    tau = math.exp((low + high) / 2)
+    error, (final, change) = _settling_fit(relative, values, tau)
+
+    if span < least_spans * tau:
+        raise MeasureError(f"the envelope spans {span / tau:.2f} time constants, "
+                           f"fewer than {least_spans}")
+    if tau < 2 * step:
+        raise MeasureError("time constant shorter than two envelope steps")
+    if abs(change) <= 0 or math.sqrt(error / values.size) > worst_residual * abs(change):
+        raise MeasureError("the envelope is not a first-order settling")
+    return tau, float(final)
+
+
+# ---------------------------------------------------------------
+# Ladder code
+# ---------------------------------------------------------------
+def code_current(code, weights, base=0.0, bits=10):
+    """base plus the weight of every set bit, weights[0] the LSB."""
+    values = [float(weight) for weight in weights]
+    if len(values) != bits:
+        raise MeasureError(f"{len(values)} weights for {bits} bits")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError("every weight must be positive and finite")
+    if not math.isfinite(base):
+        raise MeasureError("base must be finite")
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise MeasureError(f"code {code!r} is not an integer")
+    if not 0 <= code < (1 << bits):
+        raise MeasureError(f"code {code} lies outside {bits} bits")
+    return float(base) + sum(value for bit, value in enumerate(values) if (int(code) >> bit) & 1)
+
+
+def code_error_lsb(code, weights, target_current, base=0.0):
+    """Signed distance of a code's current from target_current, in LSB weights."""
+    if not math.isfinite(target_current):
+        raise MeasureError("target current must be finite")
+    current = code_current(code, weights, base, bits=len(weights))
+    return (current - float(target_current)) / float(weights[0])

@@ -3,11 +3,14 @@
 // ---------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// Counts are in cycles of the 1 MHz clock and follow the envelope time
+// constant tau_env = 2 L_m / ESR = 0.25 ms. Rescale the three settle
+// counts together when the model measures a different tau_env.
 module remxo_ctrl #(
-    parameter int KICK_TIMEOUT = 3000,  // clk cycles of kick before it restarts
-    parameter int SETTLE_FLOOR = 100,   // clk cycles every trial waits at least
-    parameter int SETTLE_STEP  = 143,   // tau_env ln(1.77) in clk cycles, added per bit above the LSB
-    parameter int FINAL_SETTLE = 500    // clk cycles after the LSB before ready
+    parameter int KICK_TIMEOUT = 3000,  // twice the 1.5 ms kick budget, so a slow start is not cut short
+    parameter int SETTLE_FLOOR = 250,   // tau_env, the longest floor that keeps start-up 1 ms inside 12 ms
+    parameter int SETTLE_STEP  = 143,   // tau_env ln(1.77), so an error left by bit k decays to bit k-1's weight
+    parameter int FINAL_SETTLE = 500    // 2 tau_env, the last trial's step settled to 14 % before ready
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -41,19 +44,31 @@ module remxo_ctrl #(
   logic [CountBits-1:0] count;
   logic [3:0]           bit_index;
   logic                 load_mode;
+  logic [9:0]           code_load;
 
   // ---------------------------------------------------------------
-  // Reset release synchroniser
+  // Reset and enable synchronisers
   // ---------------------------------------------------------------
+  // Both chains run in parallel, so the first kick cycle comes on the
+  // third rising edge after RST_N or EN rises. The whole-circuit runs
+  // of the top bench are timed to that edge.
   logic [1:0] reset_sync;
+  logic [1:0] enable_sync;
   logic       reset_n;
+  logic       enabled;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+    if (!rst_n) begin
+      reset_sync  <= 2'b00;
+      enable_sync <= 2'b00;
+    end else begin
+      reset_sync  <= {reset_sync[0], 1'b1};
+      enable_sync <= {enable_sync[0], en};
+    end
   end
 
   assign reset_n = reset_sync[1];
+  assign enabled = enable_sync[1];
 
   // ---------------------------------------------------------------
   // Comparator sample
@@ -64,8 +79,9 @@ module remxo_ctrl #(
   logic above;
 
   always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) above <= 1'b0;
-    else          above <= cmp;
+    if (!reset_n)      above <= 1'b0;
+    else if (!enabled) above <= 1'b0;
+    else               above <= cmp;
   end
 
   // ---------------------------------------------------------------
@@ -84,18 +100,23 @@ module remxo_ctrl #(
   // ---------------------------------------------------------------
   // Kick, search and load
   // ---------------------------------------------------------------
+  // EN low holds every register at its reset value. LOAD and CODE_IN
+  // are taken once, on the edge that enters the kick.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state     <= IDLE;
       count     <= '0;
       bit_index <= 4'd9;
       load_mode <= 1'b0;
+      code_load <= '0;
       code      <= '0;
       ready     <= 1'b0;
-    end else if (!en) begin
+    end else if (!enabled) begin
       state     <= IDLE;
       count     <= '0;
       bit_index <= 4'd9;
+      load_mode <= 1'b0;
+      code_load <= '0;
       code      <= '0;
       ready     <= 1'b0;
     end else begin
@@ -106,15 +127,19 @@ module remxo_ctrl #(
           state     <= KICK;
           count     <= '0;
           load_mode <= load;
+          code_load <= code_in;
           code      <= '1;
         end
 
+        // Every bit is driven on every kick cycle, so the kick cannot
+        // run at a lower code whatever the code was on entry.
         KICK: begin
+          code <= '1;
           if (above) begin
             count <= '0;
             if (load_mode) begin
               state <= LOADED;
-              code  <= code_in;
+              code  <= code_load;
             end else begin
               state     <= TRIAL;
               bit_index <= 4'd9;
@@ -156,7 +181,11 @@ module remxo_ctrl #(
           count <= count;
         end
 
-        default: state <= IDLE;
+        default: begin
+          state <= IDLE;
+          code  <= '0;
+          ready <= 1'b0;
+        end
       endcase
     end
   end

@@ -7,7 +7,7 @@
 // vector and every output another, in the bit order listed below.
 module remxo_ctrl_cosim #(
     parameter int KICK_TIMEOUT = 3000,
-    parameter int SETTLE_FLOOR = 100,
+    parameter int SETTLE_FLOOR = 250,
     parameter int SETTLE_STEP  = 143,
     parameter int FINAL_SETTLE = 500
 ) (

@@ -294,3 +294,198 @@ def test_balance_moves_with_esr():
 def test_balance_rejects_bad_points(first, second):
     with pytest.raises(MeasureError):
         measure.balance_amplitude(first, second, 80)
+
+
+# ---------------------------------------------------------------
+# Envelope
+# ---------------------------------------------------------------
+def settling_sine(a_inf, a_zero, tau, periods=200, points=60, offset=0.3, ripple=0.0):
+    t = np.linspace(0, periods * PERIOD, periods * points + 1)
+    # a slow sine on the envelope gives a known ripple of 2 ripple / a_inf
+    shape = a_inf + (a_zero - a_inf) * np.exp(-t / tau) + ripple * np.sin(2 * math.pi * t / (50 * PERIOD))
+    return t, offset + shape * np.sin(2 * math.pi * FREQ * t + 0.3)
+
+
+def test_envelope_of_steady_sine():
+    t, v = sine(0.4, offset=0.55, periods=20, points=37, phase=0.7)
+    middles, amplitudes = measure.envelope(t, v, 2 * PERIOD, 18 * PERIOD, PERIOD)
+    assert middles.size == 16
+    assert middles[0] == pytest.approx(2.5 * PERIOD)
+    assert middles[-1] == pytest.approx(17.5 * PERIOD)
+    assert np.allclose(amplitudes, 0.4, rtol=2e-3)
+
+
+def test_envelope_follows_growth():
+    tau = 20 * PERIOD
+    t, v = settling_sine(0.0, 0.01, -tau, periods=40, points=200)
+    middles, amplitudes = measure.envelope(t, v, 0, 40 * PERIOD, PERIOD)
+    # per-period amplitude grows by exp(1/20) a period and lies near the mid-period value
+    assert amplitudes[-1] / amplitudes[0] == pytest.approx(math.exp(39 / 20), rel=1e-2)
+    assert amplitudes[10] == pytest.approx(0.01 * math.exp(middles[10] / tau), rel=2e-2)
+
+
+def test_envelope_counts_whole_periods_only():
+    t, v = sine(0.4, periods=20)
+    middles, _ = measure.envelope(t, v, 1 * PERIOD, 6.9 * PERIOD, PERIOD)
+    assert middles.size == 5
+
+
+@pytest.mark.parametrize("start, stop, period", [(0, 0.5 * PERIOD, PERIOD),
+                                                 (0, 30 * PERIOD, PERIOD),
+                                                 (0, 10 * PERIOD, -PERIOD),
+                                                 (0, 10 * PERIOD, float("nan"))])
+def test_envelope_rejects_bad_windows(start, stop, period):
+    t, v = sine(0.4)
+    with pytest.raises(MeasureError):
+        measure.envelope(t, v, start, stop, period)
+
+
+def test_envelope_rejects_sparse_and_garbled_input():
+    t, v = sine(0.4, points=4)
+    with pytest.raises(MeasureError):
+        measure.envelope(t, v, 0, 10 * PERIOD, PERIOD)
+    t, v = sine(0.4)
+    v[300] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.envelope(t, v, 0, 10 * PERIOD, PERIOD)
+    with pytest.raises(MeasureError):
+        measure.envelope(t, v[:-1], 0, 10 * PERIOD, PERIOD)
+
+
+def test_ripple_of_known_envelope():
+    # 4 mV of envelope sine on 400 mV: (max - min) / mean is 2 %
+    t, v = settling_sine(0.4, 0.4, PERIOD, periods=100, ripple=0.004)
+    assert measure.envelope_ripple_pct(t, v, 0, 100 * PERIOD, PERIOD) == pytest.approx(2.0, abs=0.05)
+
+
+def test_ripple_of_steady_sine_is_small():
+    t, v = sine(0.4, periods=20, points=50)
+    assert measure.envelope_ripple_pct(t, v, 0, 20 * PERIOD, PERIOD) < 0.05
+
+
+def test_ripple_picks_the_spread_in_both_orders():
+    t = np.linspace(0, 20 * PERIOD, 20 * 100 + 1)
+    carrier = np.sin(2 * math.pi * FREQ * t)
+    rising = np.where(t < 10 * PERIOD, 0.3, 0.5) * carrier
+    falling = np.where(t < 10 * PERIOD, 0.5, 0.3) * carrier
+    # spread 0.2 over a mean of 0.4
+    assert measure.envelope_ripple_pct(t, rising, 0, 20 * PERIOD, PERIOD) == pytest.approx(50, abs=0.1)
+    assert measure.envelope_ripple_pct(t, falling, 0, 20 * PERIOD, PERIOD) == pytest.approx(50, abs=0.1)
+
+
+def test_ripple_needs_two_periods_and_a_signal():
+    t, v = sine(0.4)
+    with pytest.raises(MeasureError):
+        measure.envelope_ripple_pct(t, v, 0, 1.5 * PERIOD, PERIOD)
+    with pytest.raises(MeasureError):
+        measure.envelope_ripple_pct(t, np.full_like(t, 0.5), 0, 10 * PERIOD, PERIOD)
+
+
+# ---------------------------------------------------------------
+# Envelope time constant
+# ---------------------------------------------------------------
+@pytest.mark.parametrize("a_zero, a_inf", [(0.1, 0.4), (0.5, 0.4)])
+def test_time_constant_of_settling_sine(a_zero, a_inf):
+    tau = 30 * PERIOD
+    t, v = settling_sine(a_inf, a_zero, tau, periods=200)
+    middles, amplitudes = measure.envelope(t, v, 0, 200 * PERIOD, PERIOD)
+    fitted, final = measure.envelope_time_constant(middles, amplitudes)
+    assert fitted == pytest.approx(tau, rel=2e-2)
+    assert final == pytest.approx(a_inf, rel=2e-3)
+
+
+def test_time_constant_of_noisy_record():
+    generator = np.random.default_rng(7)
+    times = np.linspace(0, 50e-6, 400)
+    values = 0.42 - 0.3 * np.exp(-times / 8e-6) + 0.003 * generator.standard_normal(times.size)
+    tau, final = measure.envelope_time_constant(times, values)
+    assert tau == pytest.approx(8e-6, rel=5e-2)
+    assert final == pytest.approx(0.42, abs=2e-3)
+
+
+def test_time_constant_starts_anywhere():
+    times = 100e-6 + np.linspace(0, 40e-6, 200)
+    values = 0.4 + 0.2 * np.exp(-(times - 100e-6) / 5e-6)
+    tau, final = measure.envelope_time_constant(times, values)
+    assert tau == pytest.approx(5e-6, rel=1e-3)
+    assert final == pytest.approx(0.4, rel=1e-4)
+
+
+def test_time_constant_refuses_short_record():
+    # one time constant only
+    times = np.linspace(0, 5e-6, 100)
+    with pytest.raises(MeasureError):
+        measure.envelope_time_constant(times, 0.4 - 0.3 * np.exp(-times / 5e-6))
+
+
+def test_time_constant_refuses_flat_ramp_and_ringing():
+    times = np.linspace(0, 50e-6, 200)
+    with pytest.raises(MeasureError):
+        measure.envelope_time_constant(times, np.full_like(times, 0.4))
+    with pytest.raises(MeasureError):
+        measure.envelope_time_constant(times, 0.1 + 1e3 * times)
+    hunting = 0.4 + 0.05 * np.sin(2 * math.pi * times / 10e-6)
+    with pytest.raises(MeasureError):
+        measure.envelope_time_constant(times, hunting)
+
+
+@pytest.mark.parametrize("times, values", [([0, 1, 2], [0.1, 0.2, 0.3]),
+                                           ([0, 1, 2, 3, 4, 5, 6], [0.1, 0.2, 0.3, float("nan"), 0.3, 0.3, 0.3]),
+                                           ([0, 1, 2, 2, 4, 5, 6], [0.1, 0.2, 0.3, 0.3, 0.3, 0.3, 0.3]),
+                                           ([0, 1, 2, 3, 4, 5], [0.1, 0.2, 0.3])])
+def test_time_constant_rejects_garbled_input(times, values):
+    with pytest.raises(MeasureError):
+        measure.envelope_time_constant(times, values)
+
+
+# ---------------------------------------------------------------
+# Ladder code
+# ---------------------------------------------------------------
+RADIX_WEIGHTS = [1e-6 * 1.77 ** k for k in range(10)]
+
+
+def test_code_current_sums_set_bits():
+    assert measure.code_current(0, RADIX_WEIGHTS) == 0.0
+    assert measure.code_current(1, RADIX_WEIGHTS, base=5e-6) == pytest.approx(6e-6)
+    assert measure.code_current(0b1000000010, RADIX_WEIGHTS) == pytest.approx(1e-6 * (1.77 + 1.77 ** 9))
+    assert measure.code_current(1023, RADIX_WEIGHTS) == pytest.approx(sum(RADIX_WEIGHTS))
+
+
+def test_code_current_bit_order():
+    weights = [1.0, 2.0, 5.0]
+    # LSB first: code 1 is weights[0], code 4 is weights[2]
+    assert measure.code_current(1, weights, bits=3) == 1.0
+    assert measure.code_current(4, weights, bits=3) == 5.0
+    assert measure.code_current(6, weights, bits=3) == 7.0
+
+
+@pytest.mark.parametrize("code, weights, bits", [(1024, RADIX_WEIGHTS, 10),
+                                                 (-1, RADIX_WEIGHTS, 10),
+                                                 (3.0, RADIX_WEIGHTS, 10),
+                                                 (True, RADIX_WEIGHTS, 10),
+                                                 (3, RADIX_WEIGHTS[:9], 10),
+                                                 (3, [1.0, float("nan")], 2),
+                                                 (3, [1.0, 0.0], 2)])
+def test_code_current_rejects_bad_input(code, weights, bits):
+    with pytest.raises(MeasureError):
+        measure.code_current(code, weights, bits=bits)
+
+
+def test_code_current_rejects_bad_base():
+    with pytest.raises(MeasureError):
+        measure.code_current(3, RADIX_WEIGHTS, base=float("nan"))
+
+
+def test_code_error_is_signed_in_lsb():
+    weights = [2.0, 3.0, 6.0]
+    # code 3 gives 5 + 1 base = 6
+    assert measure.code_error_lsb(3, weights, 5.0, base=1.0) == pytest.approx(0.5)
+    assert measure.code_error_lsb(3, weights, 7.0, base=1.0) == pytest.approx(-0.5)
+    assert measure.code_error_lsb(4, weights, 3.0) == pytest.approx(1.5)
+
+
+def test_code_error_rejects_bad_target():
+    with pytest.raises(MeasureError):
+        measure.code_error_lsb(3, RADIX_WEIGHTS, float("nan"))
+    with pytest.raises(MeasureError):
+        measure.code_error_lsb(1 << 10, RADIX_WEIGHTS, 1e-6)

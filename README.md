@@ -149,11 +149,17 @@ extracted netlists, and plants the faults of the configurations in
 signoff/. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-The simulations use ngspice 45 with the kit's OSDI models, the logic runs
-in ngspice through d_cosim with Icarus Verilog, the layout is drawn by
-KLayout's Python module from the kit's PCells, and the library needs
-Python 3 with NumPy and pytest (`requirements.txt`). `.ci/run` installs what
-a fresh machine lacks and runs `make test`.
+The simulations use ngspice 45 with the kit's OSDI models. The Verilog-A
+model is compiled by OpenVAF. The logic runs in ngspice through d_cosim,
+with Icarus Verilog on the transistor benches and a Verilator build (made by
+ngspice's vlnggen) on the model's long runs, and its self-checking bench and
+reset test run in Icarus. The logic goes through the kit's stock
+OpenROAD-flow-scripts (Yosys and OpenROAD) by flow/run.py. The layout is
+drawn by KLayout's Python module from the kit's PCells. The library needs
+Python 3 with NumPy, pytest for its tests and Matplotlib for the datasheet's
+plots (`requirements.txt`), and installs with `python3 -m pip install .`.
+`.ci/run` installs what a fresh machine lacks, installs the library and runs
+`make test`.
 
 ## 4 Repository
 
@@ -163,8 +169,10 @@ a fresh machine lacks and runs `make test`.
 | benches/ | ngspice decks and the whole-circuit command bench |
 | layout/ | the klayout.db script that draws the core transistor, mirror and ladder |
 | rtl/ | remxo_ctrl, its d_cosim wrapper and build rules |
-| remxo/ | measurement library |
+| model/ | the Verilog-A core and servo, and their OpenVAF build rules |
+| flow/ | the OpenROAD flow script, its settings and constraints |
+| remxo/ | measurement library and model fits |
 | tests/ | library tests, planted faults |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | crossings/ | corner crossings for `make crossings` |
-| doc/ | review findings, design failures, crossings, layout pictures |
+| doc/ | datasheet, review findings, design failures, crossings, plots and their generator |
