@@ -11,6 +11,11 @@ transistors' threshold, and the logic through d_cosim with its real settle
 counts together. The agreement row compares the balance amplitude of model
 and transistors at one code with the same sine-drive trials of the top
 bench.
+
+The bench makes 31 ngspice runs a corner. The longest is the 11.8 ms
+start-up run, which took 5.63 to 5.81 million time steps at the three
+corners in the sign-off run of revision e33b44a, and the whole corner
+about 14 CPU minutes.
 """
 import math
 import os
@@ -40,27 +45,28 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "")
 # transistor, mirror and ladder). Other corners use the model's own code.
 AGREE_CODES = {"tt": 358, "ss_cold": 644, "ff_hot": 204}
 
-GATE_SWEEP     = (-0.45, 1.0, 0.01)
-DRAIN_LEVELS   = (0.25, 0.4, 0.55, 0.7, 0.85, 1.0)
-FIT_FLOOR      = 2e-6
-XO_LEVEL       = 0.55
-XO_TOLERANCE   = 0.025
-VB_TARGET      = 0.2
-SERVO_FIT_HZ   = 3e6
+GATE_SWEEP       = (-0.45, 1.0, 0.01)
+DRAIN_LEVELS     = (0.25, 0.4, 0.55, 0.7, 0.85, 1.0)
+FIT_FLOOR        = 2e-6
+XO_LEVEL         = 0.55
+XO_TOLERANCE     = 0.025
+VB_TARGET        = 0.2
+SERVO_FIT_HZ     = 3e6
 THRESHOLD_COARSE = (0.18, 0.54, 0.06)
 THRESHOLD_FINE   = 0.01
-AGREE_DRIVES   = (0.85, 1.15)
-SUPPLY_RAMP_US = 50
-RESET_US       = 100
-STARTUP_MS     = 11.8
-LOAD_MS        = 4.0
-TAU_MS         = 1.5
-TAU_START      = 0.7
-TAU_SKIP_US    = 20
-STEP_NS        = 5.0
-AFTER_READY_MS = 1.0
-AMP_WINDOW_US  = 10
-SEED           = 1
+AGREE_AIM        = 0.42
+AGREE_DRIVES     = (0.85, 1.15)
+SUPPLY_RAMP_US   = 50
+RESET_US         = 100
+STARTUP_MS       = 11.8
+LOAD_MS          = 4.0
+TAU_MS           = 1.5
+TAU_START        = 0.7
+TAU_SKIP_US      = 20
+STEP_NS          = 5.0
+AFTER_READY_MS   = 1.0
+AMP_WINDOW_US    = 10
+SEED             = 1
 
 # REMXO_BALANCE_SWEEP=1 adds the balance amplitude of the model at these
 # codes for the datasheet's plot; CI leaves it out to save about a minute.
@@ -582,20 +588,28 @@ def main():
         print(f"load_t_ready_ms = {loaded['t_ready'] * 1e3:.4f}")
         print(f"load_amp_mv = {loaded['amp'] * 1e3:.2f}")
 
-    # agreement with the transistors at one code
+    # agreement with the transistors at one code, driven for AGREE_AIM at
+    # the gate whatever the detector's threshold, so that a wrong
+    # threshold cannot move the trials off the balance
     code = agree_code if agree_code is not None else run["code"]
-    model_amp, model_xo = balance(code, drive, [], circuit)
-    transistor_amp, transistor_xo = balance(code, drive, nodes)
-    levels = model_xo + transistor_xo
-    worst, offset = measure.worst_offset(levels, XO_LEVEL)
-    print(f"note: agreement at code {code}: model {model_amp * 1e3:.1f} mV, transistors {transistor_amp * 1e3:.1f} mV, "
-          f"XO farthest from {XO_LEVEL * 1e3:.0f} mV at {worst * 1e3:.1f} mV")
-    print(f"agree_code = {code}")
-    print(f"agree_xo_error_mv = {offset * 1e3:.2f}")
-    if offset <= XO_TOLERANCE:
-        print(f"agree_pct = {100 * abs(model_amp - transistor_amp) / transistor_amp:.2f}")
+    agree_drive = drive * AGREE_AIM / a_th
+    try:
+        model_amp, model_xo = balance(code, agree_drive, [], circuit)
+        transistor_amp, transistor_xo = balance(code, agree_drive, nodes)
+    except measure.MeasureError as error:
+        print(f"note: agree_pct and agree_xo_error_mv are not given, because the agreement trials at code {code} "
+              f"did not bracket the balance ({error})")
     else:
-        print("note: agree_pct is not given, because XO left 0.55 V by more than 25 mV in a trial")
+        worst, offset = measure.worst_offset(model_xo + transistor_xo, XO_LEVEL)
+        print(f"note: agreement at code {code}: model {model_amp * 1e3:.1f} mV, transistors {transistor_amp * 1e3:.1f} mV, "
+              f"XO farthest from {XO_LEVEL * 1e3:.0f} mV at {worst * 1e3:.1f} mV")
+        print(f"agree_code = {code}")
+        print(f"agree_xo_error_mv = {offset * 1e3:.2f}")
+        if offset <= XO_TOLERANCE:
+            print(f"agree_pct = {100 * abs(model_amp - transistor_amp) / transistor_amp:.2f}")
+        else:
+            print("note: agree_pct is not given, because XO left 0.55 V by more than 25 mV in a trial")
+
     # balance amplitude against code, on request
     if os.environ.get("REMXO_BALANCE_SWEEP") == "1":
         rows = ["code,amp_mv"]

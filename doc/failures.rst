@@ -444,9 +444,11 @@ are recorded, and the row search_distance (at most 1 LSB) stays unmet.
    code of 326, 20.7 LSB, with READY at 8.70 ms.
 2. Settle floor of 250 cycles, the longest floor that keeps about 1 ms of
    the 12 ms budget (logic bench with a first-order envelope of 0.25 ms:
-   1.23 % of 4000 replayed targets outside one LSB): 16.9, 19.8 and 12.1 LSB
-   at tt, ss_cold and ff_hot (codes 365, 637 and 205 against 332, 598 and
-   176), with READY at 10.09 to 10.41 ms.
+   1.23 % of 4000 replayed targets outside one LSB): 17.7, 22.0 and
+   11.3 LSB at tt, ss_cold and ff_hot (codes 364, 635 and 191 against best
+   codes of 329, 593 and 172 from trials at the start-up run's own time
+   step), with READY at 10.08 to 10.38 ms (sign-off run of revision
+   e33b44a).
 3. A floor of 500 cycles brings every target of the behavioural logic bench
    within one LSB, but its start-up takes 12.1 to 13.4 ms, over the
    specification's 12 ms, so it was not put into the logic.
@@ -455,23 +457,24 @@ The model shows why the second attempt still misses. Fitted from its growth
 from 0.7 of the threshold, the envelope settles with 215 to 220 us, close to
 2 L_m/ESR. After the search's code steps, however, its approach to balance
 is far slower: at code 384 at tt it rose to 431 mV, fell to 422 mV and rose
-again to 438 mV over 3.8 ms, and at the end of the start-up run the
-amplitude at the found code was 415.8 mV and rising by 0.3 % in the
-millisecond after READY, while a LOAD start from rest with the same code
-reaches 441.1 mV and trials on the model put that code's balance near
-440 mV. Trials read during that slow approach keep bits whose settled
+again to 438 mV over 3.8 ms. At the end of the start-up run the amplitude
+at the found code was 415.7 to 423.5 mV and its envelope spread by 0.32 to
+0.51 % in the millisecond after READY, while a LOAD start from rest with
+the same code reaches 435.5 to 440.2 mV, and trials on the model put the
+balance of the tt code near 440 mV. Trials read during that slow approach keep bits whose settled
 amplitude is above the threshold, and the sub-binary redundancy can only
 undo bits reset wrongly, never bits kept wrongly. The calibrated amplitude
-stays inside its limits (415 to 416 mV at READY, 438 to 441 mV after a LOAD
-start), so the cost of the miss is about 6 % of amplitude and current. The
+stays inside its limits (415.7 to 423.5 mV at the end of the start-up run,
+435.5 to 440.2 mV after a LOAD start), so the cost of the miss is about
+5 % of amplitude and current. The
 slow mode was seen on the model only, and has not yet been run on
 transistors at the length it needs.
 
 1.42 Phase noise above the stretch limit
 ----------------------------------------
 
-The noise bench estimates -135.0 to -135.1 dBc/Hz at 1 kHz at the three
-corners (an estimate from .noise on the extracted core transistor, mirror
+The noise bench estimates -134.8 to -135.0 dBc/Hz at 1 kHz at the three
+corners (sign-off run of revision e33b44a) (an estimate from .noise on the extracted core transistor, mirror
 and ladder), against the stretch limit of -140 dBc/Hz. The white part alone
 gives -141.4 to -142.3 dBc/Hz. The rest is flicker noise of the mirror
 (XP0 48 %, XN0 32 %, XP1 12 % and XN1 5 % of the current noise at 1 kHz),

@@ -1,0 +1,629 @@
+.. ---------------------------------------------------------------
+.. datasheet.rst  REMXO 16 MHz crystal oscillator datasheet
+.. ---------------------------------------------------------------
+
+=====================================================
+REMXO 16 MHz Pierce crystal oscillator with bias trim
+=====================================================
+
+1 Description
+=============
+
+REMXO is a 16 MHz Pierce crystal oscillator macro for IHP SG13G2, built on
+sg13_lv devices for a 1.08 to 1.32 V supply and -40 to 85 C. An NMOS core
+drives the crystal, and its bias is the sum of a nominal mirror current and
+a 10-stage M/3M sub-binary ladder of radix 1.77. At power-up a
+successive-approximation search sets the ladder to the least current that
+gives 400 mV peak at the core gate, with the digital calibration of Pastre
+and Kayal (A Digital Calibration Methodology and its Application to a Hall
+Sensor Microsystem, sections 2 and 3.1). A source-follower peak detector
+with a matched replica and a StrongARM comparator sense the gate amplitude,
+a slow servo holds the core's drain at 0.55 V, and a self-biased inverter
+squares the gate signal into CLK_OUT. The start-up and search logic is
+synthesisable SystemVerilog and runs on a 1 MHz clock.
+
+::
+
+                VREF    IREF      CLK (1 MHz)            EN RST_N LOAD CODE_IN
+                  |       |          |                     |   |    |     |
+       +-------------+ +--------+ +--------+  CMP  +--------------------------+
+    XI-+-> pkdet     | | mirror | |  cmp   |------>| remxo_ctrl (logic)       |--> READY
+     | | peak/replica|-| I_nom  | |StrongARM       | kick, search, settle     |--> CODE[9:0]
+     | +-------------+ | I_LAD  | +--------+       +--------------------------+
+     |                 +--------+                          | CODE[9:0]
+     |                   | PSUM (x4 into XO)               v
+     |   +---------------+----------------------+   +----------+
+     +---| core: M1, C1, C2, R_B, XO servo      |<--| ladder   |  M/3M, 10 stages
+     |   +--------------------------------------+   +----------+
+     +--> squarer --> CLK_OUT
+
+Every figure in this datasheet names the run that made it and whether it
+comes from the model, from the schematic or from an extracted layout. Unless
+a table says otherwise, the corner figures come from the sign-off run that
+``.ci/run`` made on a clean clone of revision e33b44a (``signoff run
+signoff/remxo.toml``), in which the core transistor, the mirror and the
+ladder are simulated from their extracted layout and the detector,
+comparator and squarer from their schematic with estimated wire loads. The
+corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives at their
+worst case) and ff_hot (ff, 1.32 V, 85 C, passives at their best case).
+
+2 Pins
+======
+
+The macro has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, one domain
+   * - XI, XO
+     - analog
+     - crystal, core gate and drain
+   * - IREF
+     - analog in
+     - 10 uA reference current sourced into the macro
+   * - VREF
+     - analog in
+     - 0.8 V reference for the detector threshold and the XO servo level
+   * - CLK
+     - in
+     - 1 MHz logic and comparator clock
+   * - EN, RST_N
+     - in
+     - enable and reset, both active high for operation and synchronised
+       inside the logic
+   * - LOAD, CODE_IN[9:0]
+     - in
+     - start with a stored code in place of the search
+   * - CLK_OUT
+     - out
+     - squared 16 MHz clock, sized for one sg13g2_buf_1
+   * - READY
+     - out
+     - calibrated and settled
+   * - CODE[9:0]
+     - out
+     - ladder code, MSB first, readable for storage
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below, with a crystal of 80 ohm
+ESR, 10 fF and 9.9 mH motional and 3 pF shunt capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - Temperature (C)
+     - -40
+     - 27
+     - 85
+   * - IREF (uA)
+     -
+     - 10
+     -
+   * - VREF (V)
+     -
+     - 0.8
+     -
+   * - Crystal load capacitance (pF)
+     -
+     - 10
+     -
+   * - CLK frequency (MHz)
+     -
+     - 1
+     -
+
+4 Electrical characteristics
+============================
+
+The table gives the lowest and highest figure over the three corners and
+the typical one at tt. The supply current at the searched code is specified
+at tt only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 33
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Source
+   * - Supply current at the searched code (uA)
+     - 
+     - 246.9
+     - 
+     - top bench, transistors with the logic, tt only
+   * - Supply current with EN low, CLK running (uA)
+     - 0.12
+     - 0.24
+     - 1.47
+     - top bench, transistors with the logic
+   * - Calibrated amplitude at the gate, end of the start-up run (mV)
+     - 415.7
+     - 423.5
+     - 423.5
+     - model bench, model
+   * - Amplitude after a LOAD start from rest (mV)
+     - 435.5
+     - 440.2
+     - 440.2
+     - model bench, model
+   * - Steady gate amplitude at the top bench's searched code (mV)
+     - 425.4
+     - 429.8
+     - 431.8
+     - top bench, transistors with the logic
+   * - Power-up to READY (ms)
+     - 10.08
+     - 10.19
+     - 10.38
+     - model bench, model
+   * - READY after a LOAD start from rest (ms)
+     - 2.18
+     - 2.30
+     - 2.49
+     - model bench, model
+   * - Small-signal negative resistance at the code (ohm)
+     - 269
+     - 276
+     - 296
+     - top bench, AC on transistors
+   * - Duty cycle of CLK_OUT into sg13g2_buf_1 (%)
+     - 49.5
+     - 49.5
+     - 50.0
+     - squarer bench, schematic
+   * - Oscillation frequency (MHz)
+     - 15.9885
+     - 15.9889
+     - 15.9893
+     - top bench, transistors with the logic
+   * - Detector and comparator threshold (mV)
+     - 419.6
+     - 419.6
+     - 419.6
+     - top bench, transistors
+   * - XO DC with the crystal running (mV)
+     - 532.5
+     - 538.5
+     - 538.5
+     - top bench, transistors with the logic
+
+The frequency reads about 0.08 % under the loaded crystal frequency, which
+is the frequency warping of the 1 ns trapezoidal step of the crystal runs.
+The threshold is the middle of a 4.9 mV bracket of a rising staircase, so
+equal values at the three corners mean only that it fell in the same
+bracket.
+
+XI and XO stay within the range below with 400 mV at the gate, at the codes
+that bound the searched code (core bench, extracted core transistor), which
+sets the choice of pad and ESD protection.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Node
+     - tt
+     - ss_cold
+     - ff_hot
+   * - XI lowest (mV)
+     - -179
+     - -98
+     - -264
+   * - XI highest (mV)
+     - 680
+     - 771
+     - 574
+   * - XO lowest (mV)
+     - 256
+     - 258
+     - 262
+   * - XO highest (mV)
+     - 769
+     - 770
+     - 766
+
+5 Calibration
+=============
+
+The ladder adds its current to I_nom through the mirror, four times at XO.
+Its weights below are the XO current of each bit alone, measured by the
+model bench at each corner on the extracted mirror and ladder, before any
+calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Weight (uA at XO)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I_nom
+     - 76.21
+     - 69.01
+     - 81.81
+   * - w1
+     - 0.593
+     - 0.541
+     - 0.668
+   * - w2
+     - 0.955
+     - 0.867
+     - 1.073
+   * - w3
+     - 1.654
+     - 1.494
+     - 1.850
+   * - w4
+     - 2.937
+     - 2.642
+     - 3.269
+   * - w5
+     - 5.256
+     - 4.710
+     - 5.823
+   * - w6
+     - 9.419
+     - 8.414
+     - 10.390
+   * - w7
+     - 16.858
+     - 15.020
+     - 18.524
+   * - w8
+     - 30.088
+     - 26.758
+     - 32.959
+   * - w9
+     - 53.524
+     - 47.536
+     - 58.498
+   * - w10
+     - 94.925
+     - 84.213
+     - 103.608
+
+.. image:: img/ladder_weights.png
+
+The ladder bench's own figures follow (ladder bench, extracted ladder and
+mirror, nominal runs of the same sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Mean radix of stages 3 to 10
+     - 1.783
+     - 1.779
+     - 1.776
+   * - w2/w1
+     - 1.611
+     - 1.603
+     - 1.607
+   * - No-missing-code margin, nominal (%)
+     - 24.2
+     - 24.8
+     - 24.5
+   * - LSB branch beyond 5 UT, every bit on (mV)
+     - 71.6
+     - 56.6
+     - 88.7
+
+Over 40 fixed-seed mismatch samples at ss_cold every sample meets the
+no-missing-code condition (each weight at most the LSB plus all lower
+weights), with a least margin of 20.0 % (20.1 % at 1.0 V), and the
+relative sigma of w2/w1 is 1.72 % (ladder bench, extracted ladder and
+mirror, same sign-off run).
+
+6 Start-up sequence and timing
+==============================
+
+After RST_N and EN have both been high for two rising edges of CLK, the
+logic enters the kick and drives the code to all ones on every cycle until
+the comparator reads above target. The search then tries each bit from the
+MSB, waits its settle count and resets the bit when the comparator reads
+above. The comparator decides on the rising edge and the logic samples it
+on the falling edge. After the LSB and a final settle READY is asserted and
+CODE holds. With LOAD high when the kick is entered, CODE_IN is applied
+after the kick in place of the search, and READY follows one MSB settle
+count later. READY is asserted only after the kick has seen a reading
+above target, and a kick that times out starts again with READY low. EN low
+returns the logic to its reset state and clears READY.
+
+The settle counts, in cycles of CLK, are set from the envelope time
+constant 2 L_m/ESR of 0.25 ms, which the model measures at 215 to 220 us
+from a start below balance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Phase
+     - Count (cycles of CLK)
+   * - Kick time-out
+     - 3000
+   * - Bit k (k = 1 for the LSB)
+     - 250 + 143 (k - 1)
+   * - Final settle after the LSB
+     - 500
+   * - LOAD: settle after CODE_IN
+     - 1537
+
+The start-up on the model, from a supply ramp of 50 us with a seeded
+crystal start and RST_N released at 100 us, gives the figures below (model
+bench, Verilog-A core and servo fitted to the extracted cells at each
+corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - READY (ms)
+     - 10.19
+     - 10.38
+     - 10.08
+   * - Searched code
+     - 364
+     - 635
+     - 191
+   * - Model's best code from settled trials
+     - 329
+     - 593
+     - 172
+   * - Distance from the best code (LSB)
+     - 17.7
+     - 22.0
+     - 11.3
+   * - Amplitude at the end of the run (mV)
+     - 423.5
+     - 422.5
+     - 415.7
+   * - Envelope spread in the 1 ms after READY (%)
+     - 0.45
+     - 0.51
+     - 0.32
+   * - XO DC at the end of the run (mV)
+     - 547.3
+     - 547.8
+     - 545.9
+   * - LOAD start from rest: READY (ms)
+     - 2.30
+     - 2.49
+     - 2.18
+   * - LOAD start from rest: amplitude (mV)
+     - 440.2
+     - 437.5
+     - 435.5
+
+.. image:: img/startup_model_tt.png
+
+The short peak of the envelope during the supply ramp is the behavioural
+detector's DC tracker following XI, not oscillation. The plot is made by
+``make plots`` (doc/plots.py) from the start-up run of this sign-off run.
+
+The amplitude at READY lies close to the detector's threshold, and the
+envelope is still rising slowly then. A LOAD start from rest with the same
+code settles near 440 mV, which is also the balance that trials on the
+model give for that code. The searched code lies 12 to 20 LSB above the
+code that the same search finds from settled trials, because the envelope
+approaches balance far slower after the search's code steps than its
+0.22 ms growth suggests (REMXO design failures, section 1.41).
+
+7 Model
+=======
+
+The Verilog-A core (model/remxo_core.va) gives the drain current of the
+core transistor by an EKV interpolation with drain-induced threshold shift,
+channel-length modulation and a mobility term, and the bias current into
+the drain as I_nom plus the weights of the set code bits, with the output
+conductance and compliance of the mirror's PMOS source. The servo
+(model/remxo_servo.va) is a gain with one zero over three poles around its
+XO level, with its output range. The model bench fits both at each corner
+to transistor runs of its own: DC sweeps of the extracted core transistor,
+the XO current of mirror and ladder at every bit and its compliance curve,
+the servo's response with XO held, the capacitance at XI and XO, R_B and
+the detector's threshold with the comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Fit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Core drain current, RMS relative error over 2 uA (%)
+     - 4.34
+     - 6.95
+     - 3.52
+   * - Servo response up to 3 MHz, RMS error (dB)
+     - 0.87
+     - 1.00
+     - 0.65
+   * - Envelope time constant from 0.7 of the threshold (us)
+     - 217
+     - 217
+     - 215
+   * - Threshold taken from the transistors (mV)
+     - 415
+     - 415
+     - 415
+   * - Agreement code (top bench's searched code)
+     - 358
+     - 644
+     - 204
+   * - Balance amplitude, model against transistors (%)
+     - 4.31
+     - 2.90
+     - 5.27
+   * - XO against 0.55 V in the agreement trials (mV)
+     - 3.4
+     - 4.0
+     - 5.0
+
+.. image:: img/amplitude_code_model_tt.png
+
+The balance amplitude against code comes from sine-drive trials on the
+model at tt, made by ``make plots PLOTS_RUN=1`` on the same revision, which
+runs the model bench with ``REMXO_BALANCE_SWEEP=1``.
+
+8 Logic
+=======
+
+remxo_ctrl holds 49 flops, every one with a reset, and no latch. Its
+self-checking bench runs 100 cases in Icarus around a behavioural
+oscillator and detector, and its reset test counts unknown outputs after
+reset. The kit's stock OpenROAD flow places and routes it for ihp-sg13g2 at
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 %
+derate and a 1 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Logic bench failures (100 cases)
+     - 0
+   * - Unknown outputs after reset
+     - 0
+   * - Route violations
+     - 0
+   * - Worst setup slack, slow and fast (ns)
+     - 199.90
+   * - Worst hold slack, slow and fast (ns)
+     - 0.128
+
+9 Drawn cells
+=============
+
+The core transistor, the mirror and the ladder are drawn by
+layout/remxo_layout.py from the kit's PCells, pass DRC and LVS, and are
+simulated from their extracted netlists in every bench above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+     - DRC, LVS
+   * - remxo_core_fet
+     - 85.1
+     - 7.6
+     - 0 errors, match
+   * - remxo_mirror
+     - 1814.6
+     - 186.8
+     - 0 errors, match
+   * - remxo_ladder
+     - 13662.7
+     - 854.8
+     - 0 errors, match
+
+.. image:: img/remxo_core_fet.png
+.. image:: img/remxo_mirror.png
+.. image:: img/remxo_ladder.png
+
+10 Phase noise
+==============
+
+The phase noise at 1 kHz is an estimate from .noise, because ngspice has no
+periodic noise analysis. The noise bench takes the white noise across the
+motional arm at 16 MHz against the ESR's own noise, turns it into phase
+noise with Leeson's relation at the crystal's loaded Q, and adds the
+frequency pulling of the mirror's flicker noise through C0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (estimate from .noise)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Phase noise at 1 kHz (dBc/Hz)
+     - -134.9
+     - -134.8
+     - -135.0
+   * - White part alone (dBc/Hz)
+     - -142.0
+     - -142.3
+     - -141.4
+   * - Pulling by the mirror's flicker noise (dBc/Hz)
+     - -135.8
+     - -135.7
+     - -136.2
+   * - Noise factor against the ESR
+     - 34.3
+     - 48.9
+     - 27.8
+   * - Power in the ESR at balance (uW)
+     - 30.1
+     - 35.2
+     - 25.2
+
+11 Unmet items
+==============
+
+These items are not met, each with its best figure. They are listed with
+their reasons in signoff/pending, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Item
+     - Best figure
+     - Reason
+   * - Distance of the searched code from the model's best code (project
+       row, at most 1 LSB)
+     - 11.3 LSB at ff_hot (22.0 at ss_cold, 17.7 at tt), model
+     - The envelope approaches balance slowly after the search's code
+       steps, so trials keep bits wrongly (REMXO design failures, section
+       1.41).
+   * - Phase noise at 1 kHz (stretch, at most -140 dBc/Hz)
+     - -135.0 dBc/Hz at ff_hot, an estimate from .noise
+     - Flicker noise of the mirror pulls the frequency through C0.
+   * - Squarer loop phase margin at ss, 1.08 V, -40 C, bcs passives
+     - 43.5 deg, schematic (``make crossings``)
+     - Under 45 deg at this crossing, not mended.
+   * - Squarer bench at ff, 1.32 V, 85 C, wcs passives
+     - no value (``make crossings``)
+     - The loop-opening copy stops with a time step too small.
+   * - Core bench settling guard at two crossings
+     - 2.29 and 3.66 mV against 2 mV (``make crossings``)
+     - Not mended.
+   * - CPU time of the top and model benches
+     - about 23 and 14 CPU minutes a corner
+     - Over the 12 and 8 minutes that REMXO architecture (section 8)
+       allows.

@@ -31,59 +31,81 @@ XI-+-> pkdet     | | mirror | |  cmp   |------>| remxo_ctrl (logic)       |--> R
 
 ## 1 Results
 
-The table below gives the figures of the whole-circuit bench and the block
-benches at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and
--40 C, ff_hot at 1.32 V and 85 C). They come from the sign-off run
-`signoff run signoff/remxo.toml` that `.ci/run` made on a clean clone of
-revision ad8a0df, read from its spec table. The core transistor, the mirror
-and the ladder are drawn, and every bench simulates them from their
-extracted layout (capacitance only). The detector, comparator and squarer
-are schematic transistors with estimated wire loads, so the top bench's
-figures are marked "schematic" by the sign-off. The model rows wait for the
-Verilog-A model. A limit marked (project) is the project's own row for the
-review's coverage.
+The table below gives every row's figure at the three corners (tt at 1.2 V
+and 27 C, ss_cold at 1.08 V and -40 C, ff_hot at 1.32 V and 85 C). The
+figures come from the sign-off run `signoff run signoff/remxo.toml` that
+`.ci/run` made on a clean clone of revision e33b44a, read from its run
+folders. The core transistor, the mirror and the ladder are drawn, and
+every bench simulates them from their extracted layout (capacitance only).
+The detector, comparator and squarer are schematic transistors with
+estimated wire loads, so the sign-off marks the benches that hold them
+"schematic". The model rows come from the Verilog-A core and servo, fitted
+at each corner to the extracted cells by the model bench itself. A limit
+marked (project) is the project's own row for the review's coverage. The
+datasheet (doc/datasheet.rst) gives the same figures by function.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Steady gate amplitude at the searched code (mV) | top | 429.9 | 431.8 | 425.3 | 320 to 480 |
+| Calibrated amplitude at the gate after the search (mV) | model | 423.5 | 422.5 | 415.7 | 320 to 480 |
+| Power-up to READY (ms) | model | 10.19 | 10.38 | 10.08 | at most 12 |
+| Balance amplitude, model against transistors, at the top bench's code (%) | model | 4.31 | 2.90 | 5.27 | at most 10 |
+| Steady gate amplitude at the searched code (mV) | top | 429.8 | 431.8 | 425.4 | 320 to 480 |
 | Small-signal negative resistance at the code (ohm) | top | 276.0 | 296.2 | 269.2 | at least 240 |
-| Supply current at the code (uA) | top | 246.9 | | | at most 400 |
-| Supply current with EN low (uA) | top | 0.24 | 0.13 | 1.47 | at most 2 (project) |
-| Searched code | top | 358 | 644 | 204 | |
+| Supply current at the code (uA) | top | 246.9 |  |  | at most 400 (tt) |
+| Squarer duty cycle (%) | squarer | 49.5 | 49.6 | 50.0 | 45 to 55 |
+| Core servo phase margin, lower of code 0 and 1023 (deg) | core | 66.7 | 67.9 | 64.6 | at least 45 |
+| Core bias start-up (us) | core | 36.9 | 55.2 | 27.0 | at most 100 |
+| Squarer loop phase margin (deg) | squarer | 60.1 | 52.6 | 63.6 | at least 45 |
+| Squarer start-up (us) | squarer | 9.9 | 9.9 | 9.9 | at most 100 |
+| Phase noise at 1 kHz, an estimate from .noise (dBc/Hz) | noise | -134.9 | -134.8 | -135.0 | at most -140 (stretch) |
+| Searched code, transistors | top | 358 | 644 | 204 |  |
+| Searched code, model | model | 364 | 635 | 191 |  |
+| Distance from the model's best code (LSB) | model | 17.7 | 22.0 | 11.3 | -1 to 1 (project) |
+| Envelope spread in the 1 ms after READY (%) | model | 0.45 | 0.51 | 0.32 | at most 2 (project) |
+| XO's DC at the end of the start-up run (mV) | model | 547.3 | 547.8 | 545.9 | 525 to 575 (project) |
+| READY after a LOAD start from rest (ms) | model | 2.30 | 2.49 | 2.18 | at most 12 (project) |
+| Amplitude after a LOAD start from rest (mV) | model | 440.2 | 437.5 | 435.5 | 320 to 480 (project) |
+| Core fit, RMS relative error (%) | model | 4.34 | 6.95 | 3.52 | at most 8 (project) |
+| Servo fit, RMS error up to 3 MHz (dB) | model | 0.87 | 1.00 | 0.65 | at most 2 (project) |
+| XO against 0.55 V in the agreement trials (mV) | model | 3.4 | 4.0 | 5.0 | at most 25 (project) |
+| Supply current with EN low (uA) | top | 0.24 | 0.12 | 1.47 | at most 2 (project) |
 | Threshold amplitude of detector and comparator (mV) | top | 419.6 | 419.6 | 419.6 | 360 to 440 (project) |
-| Power over loss, less one, from 0.8 a_th (%) | top | 25.3 | 26.1 | 24.4 | above 0 (project) |
+| Power over loss, less one, from 0.8 a_th (%) | top | 25.2 | 26.0 | 24.3 | above 0 (project) |
 | One less power over loss, from 1.2 a_th (%) | top | 13.9 | 13.6 | 15.0 | above 0 (project) |
 | Wrong readings with the logic | top | 0 | 0 | 0 | 0 (project) |
-| XO's DC at the code, crystal running (mV) | top | 538.3 | 532.1 | 535.4 | 525 to 575 (project) |
-| XO's DC in every window against its settled level (mV) | top | 10.9 | 18.5 | 18.9 | at most 25 (project) |
-| Servo loop phase margin, lower of code 0 and 1023 (deg) | core | 66.7 | 67.9 | 64.6 | at least 45 |
+| XO's DC at the code, crystal running (mV) | top | 538.5 | 532.5 | 535.5 | 525 to 575 (project) |
+| XO's DC in every window against its settled level (mV) | top | 10.7 | 18.0 | 18.5 | at most 25 (project) |
 | Servo crossover, lower of code 0 and 1023 (kHz) | core | 155.5 | 139.3 | 139.2 | at least 50 (project) |
 | XO's DC after a 10 mV reference step, overshoot (%) | core | 4.9 | 4.4 | 5.8 | at most 25 (project) |
-| Core bias start-up (us) | core | 36.9 | 55.2 | 27.0 | at most 100 |
 | Core drain margin at the gate peak (mV) | core | 52.0 | 67.7 | 49.1 | above 0 (project) |
 | XO's DC against 0.55 V, 400 mV at the gate (mV) | core | 4.0 | 2.3 | 6.1 | at most 25 (project) |
 | Gate DC above the servo's floor (mV) | core | 168.3 | 257.6 | 56.1 | above 0 (project) |
 | Lowest XI, 400 mV at the gate (mV) | core | -179 | -98 | -264 | at least -300 (project) |
+| Settling drift of the core bench (mV) | core | 0.88 | 0.17 | 0.85 | at most 2 (project) |
+| Mean radix of stages 3 to 10 | ladder | 1.783 | 1.779 | 1.776 | 1.74 to 1.80 (project) |
+| LSB branch beyond 5 UT (mV) | ladder | 71.6 | 56.6 | 88.7 | above 0 (project) |
+| Dump side of the LSB branch beyond 5 UT (mV) | ladder | 69.2 | 54.1 | 84.2 | above 0 (project) |
+| Ladder input above its sink's 150 mV (mV) | ladder | 222.9 | 119.3 | 340.4 | above 0 (project) |
 | Least no-missing-code margin, 40 samples (%) | ladder | | 20.0 | | at least 0 |
 | The same at 1.0 V, 40 samples (%) | ladder | | 20.1 | | at least 0 (stretch) |
 | Sigma/mean of w2/w1, 40 samples | ladder | | 0.0172 | | at most 0.031 (project) |
-| Mean radix of stages 3 to 10 | ladder | 1.783 | 1.779 | 1.776 | 1.74 to 1.80 (project) |
-| LSB branch beyond 5 UT (mV) | ladder | 71.6 | 56.6 | 88.7 | above 0 (project) |
-| The same at ff, 1.08 V, 85 C (mV) | ladder | | | 58.7 | above 0 (project) |
-| Ladder input above its sink's 150 mV (mV) | ladder | 222.9 | 119.3 | 340.4 | above 0 (project) |
-| Squarer duty cycle (%) | squarer | 49.5 | 49.6 | 50.0 | 45 to 55 |
-| Squarer loop phase margin (deg) | squarer | 60.1 | 52.6 | 63.6 | at least 45 |
-| Squarer start-up (us) | squarer | 9.9 | 9.9 | 9.9 | at most 100 |
+| LSB branch beyond 5 UT at ff, 1.08 V, 85 C (mV) | ladder | | | 58.7 | above 0 (project) |
 | Comparator offset sigma, 40 samples (mV) | cmp | 1.67 | 0.96 | | at most 2.33 (project) |
-| Threshold over 40 samples, tt and ss_cold (mV) | pkdet | 398.4 to 417.2 | | | 360 to 440 (project) |
+| Threshold over 40 samples (mV) | pkdet | 398.4 to 417.2 | | | 360 to 440 (project) |
+| Logic bench failures, 100 cases | logic | 0 | | | 0 |
+| Unknown outputs after reset | logic | 0 | | | 0 |
+| Route violations | flow | 0 | | | 0 |
+| Worst setup slack, slow and fast, 5 % derate (ns) | flow | 199.90 | | | at least 0 |
+| Worst hold slack, slow and fast, 5 % derate (ns) | flow | 0.128 | | | at least 0 |
 
 The threshold amplitude is the middle of a 4.9 mV bracket of a rising
 staircase, so equal values at three corners mean only that the threshold
 fell in the same bracket. The top bench measures the frequency at 15.9885
 to 15.9893 MHz, about 0.08 % below the loaded crystal frequency, which is
 the frequency warping of the trapezoidal step of 1 ns that the crystal runs
-use. The squarer's start-up is counted from the start of the 10 us supply
-ramp.
+use. The model's amplitude at READY lies close to the detector's threshold
+and still rises slowly then, while a LOAD start from rest with the same
+code settles at 435 to 440 mV (REMXO design failures, section 1.41).
 
 ### 1.1 Drawn cells
 
@@ -108,19 +130,15 @@ pictures below are made by `make layout-png` from the GDS.
 
 ### 1.2 Open items
 
-Every row of the specification that is not met yet, and every part that is
-not built yet, is listed with its reason in `signoff/pending`, which CI
-prints. Besides the model, logic, flow, noise and datasheet parts, these
-are three misses at corner crossings (the squarer's loop margin of 43.5 deg
-at ss with bcs passives, a squarer bench that stops at ff with wcs
-passives, the core bench's settling guard at two crossings) and the top
-bench's CPU time, about 20 minutes a corner on the extracted cells against
-the plan's 12.
-
-The verdicts of that run were `SIGNOFF OPEN` for signoff/remxo.toml (lock
-and the planted comparator fault passed, every failing row is pending) and
-`SIGNOFF PASS` for the three drawn cells. It took 43 minutes on 8 cores
-(152 CPU minutes).
+Every row of the specification that is not met yet is listed with its
+reason in `signoff/pending`, which CI prints. These are the distance of the
+model's searched code from its own best code (11.3 to 22.0 LSB against 1,
+REMXO design failures, section 1.41), the phase-noise stretch row (-134.8 to
+-135.0 dBc/Hz against -140, an estimate from .noise), three misses at
+corner crossings (the squarer's loop margin of 43.5 deg at ss with bcs
+passives, a squarer bench that stops at ff with wcs passives, the core
+bench's settling guard at two crossings), and the CPU time of the top and
+model benches, about 23 and 14 minutes a corner against the plan's 12 and 8.
 
 ## 2 Use
 
@@ -137,7 +155,9 @@ longer runs stay outside CI, and their figures are recorded in doc/:
 `make crossings` runs the block benches at the corner crossings (REMXO
 corner crossings), and `make hunting` runs the crystal for 500 us on
 transistors at the searched code of ss_cold and ff_hot (REMXO envelope
-hunting). `make layout-png` redraws the layout pictures.
+hunting). `make layout-png` redraws the layout pictures, and `make plots`
+redraws the datasheet's plots from the last sign-off run (`make plots
+PLOTS_RUN=1` runs the model bench at tt with its balance sweep first).
 
 ## 3 Tools
 
