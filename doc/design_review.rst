@@ -153,7 +153,8 @@ back. No limit was eased.
      - Project row search_distance: the model bench's searched code against
        the model's own best code, in LSB weights, at every corner. The
        logic bench checks the same on 64 targets of a behavioural
-       envelope.
+       envelope. The row is missed on the model (11.3 to 22.0 LSB) and is
+       listed in ``signoff/pending`` with three recorded attempts.
    * - FC-6
      - An EN rise inside the capture skew of the unsynchronised flops can
        leave the kick running at code 0, so READY never rises.
@@ -181,6 +182,8 @@ back. No limit was eased.
        servo.
      - The top and model benches' run counts and CPU time, stated in the
        benches; the model's servo is fitted (project row model_servo_fit).
+       Both benches are still over their CPU budgets (about 23 and 14
+       minutes a corner against 12 and 8), listed in ``signoff/pending``.
    * - FC-9
      - Adjacent weight ratios of 1.81 to 1.83 in the upper stages against a
        radix of 1.77.

@@ -344,8 +344,11 @@ On the extracted ladder, mirror and core transistor the top bench took
 about 20 CPU minutes at ss_cold while other runs shared the machine, and a
 first whole sign-off run stopped it at its 20-minute limit. REMXO
 architecture (sections 5 and 8) gives the top bench 10 to 12 minutes a
-corner. The limit of the bench was raised
-to 30 minutes, and the bench's own time is not yet back within the plan.
+corner. The limit of the bench was raised to 30 minutes. Once the model
+bench ran beside it, the top bench at tt passed 30 minutes in a sign-off
+run of revision 5c028c0 on a clean clone, while another model run shared
+the machine, and the limit is now 45 minutes. The bench's own time is not
+yet back within the plan.
 
 1.35 Core bench pitfalls
 ------------------------
@@ -487,3 +490,16 @@ trim source that also carried DC and moved the operating point, and the
 final AC-only trim at balance. Lowering the mirror's relative current noise
 by about 8 dB (more gate area and stronger inversion in XP0, XP1, XN0 and
 XN1, within PSUM's headroom at ss_cold) was not tried.
+
+1.43 Planted detector fault stopping the model bench
+----------------------------------------------------
+
+The planted fault that halves the detector's upper divider resistor moved
+the model bench's threshold to 265 mV, and the search calibrated to
+265.9 mV at tt. The agreement trials were then driven for that threshold
+and did not bracket the balance at the top bench's code, the bench stopped,
+and the sign-off run of revision e33b44a found no value of the amplitude
+row instead of a miss, so it failed the fault check. The agreement trials
+are now driven for 420 mV at the gate whatever the threshold, and a trial
+pair that does not bracket the balance leaves out only the agreement
+figures.
