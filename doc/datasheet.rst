@@ -40,7 +40,7 @@ synthesisable SystemVerilog and runs on a 1 MHz clock.
 Every figure in this datasheet names the run that made it and whether it
 comes from the model, from the schematic or from an extracted layout. Unless
 a table says otherwise, the corner figures come from the sign-off run that
-``.ci/run`` made on a clean clone of revision e33b44a (``signoff run
+``.ci/run`` made on a clean clone of revision d534574 (``signoff run
 signoff/remxo.toml``), in which the core transistor, the mirror and the
 ladder are simulated from their extracted layout and the detector,
 comparator and squarer from their schematic with estimated wire loads. The
@@ -481,19 +481,20 @@ the detector's threshold with the comparator.
      - 644
      - 204
    * - Balance amplitude, model against transistors (%)
-     - 4.31
+     - 4.32
      - 2.90
-     - 5.27
+     - 5.26
    * - XO against 0.55 V in the agreement trials (mV)
-     - 3.4
+     - 3.5
      - 4.0
-     - 5.0
+     - 5.2
 
 .. image:: img/amplitude_code_model_tt.png
 
 The balance amplitude against code comes from sine-drive trials on the
-model at tt, made by ``make plots PLOTS_RUN=1`` on the same revision, which
-runs the model bench with ``REMXO_BALANCE_SWEEP=1``.
+model at tt, made by ``make plots PLOTS_RUN=1`` on revision e33b44a, whose
+model bench differs from this revision's only in how the agreement trials
+are driven. That run sets ``REMXO_BALANCE_SWEEP=1`` for the model bench.
 
 8 Logic
 =======
@@ -607,7 +608,7 @@ their reasons in signoff/pending, which CI prints.
      - Reason
    * - Distance of the searched code from the model's best code (project
        row, at most 1 LSB)
-     - 11.3 LSB at ff_hot (22.0 at ss_cold, 17.7 at tt), model
+     - 11.3 LSB at ff_hot (17.7 at tt, 22.0 at ss_cold), model
      - The envelope approaches balance slowly after the search's code
        steps, so trials keep bits wrongly (REMXO design failures, section
        1.41).
@@ -627,3 +628,4 @@ their reasons in signoff/pending, which CI prints.
      - about 23 and 14 CPU minutes a corner
      - Over the 12 and 8 minutes that REMXO architecture (section 8)
        allows.
+

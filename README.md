@@ -34,7 +34,7 @@ XI-+-> pkdet     | | mirror | |  cmp   |------>| remxo_ctrl (logic)       |--> R
 The table below gives every row's figure at the three corners (tt at 1.2 V
 and 27 C, ss_cold at 1.08 V and -40 C, ff_hot at 1.32 V and 85 C). The
 figures come from the sign-off run `signoff run signoff/remxo.toml` that
-`.ci/run` made on a clean clone of revision e33b44a, read from its run
+`.ci/run` made on a clean clone of revision d534574, read from its run
 folders. The core transistor, the mirror and the ladder are drawn, and
 every bench simulates them from their extracted layout (capacitance only).
 The detector, comparator and squarer are schematic transistors with
@@ -48,7 +48,7 @@ datasheet (doc/datasheet.rst) gives the same figures by function.
 |---|---|---|---|---|---|
 | Calibrated amplitude at the gate after the search (mV) | model | 423.5 | 422.5 | 415.7 | 320 to 480 |
 | Power-up to READY (ms) | model | 10.19 | 10.38 | 10.08 | at most 12 |
-| Balance amplitude, model against transistors, at the top bench's code (%) | model | 4.31 | 2.90 | 5.27 | at most 10 |
+| Balance amplitude, model against transistors, at the top bench's code (%) | model | 4.32 | 2.90 | 5.26 | at most 10 |
 | Steady gate amplitude at the searched code (mV) | top | 429.8 | 431.8 | 425.4 | 320 to 480 |
 | Small-signal negative resistance at the code (ohm) | top | 276.0 | 296.2 | 269.2 | at least 240 |
 | Supply current at the code (uA) | top | 246.9 |  |  | at most 400 (tt) |
@@ -67,7 +67,7 @@ datasheet (doc/datasheet.rst) gives the same figures by function.
 | Amplitude after a LOAD start from rest (mV) | model | 440.2 | 437.5 | 435.5 | 320 to 480 (project) |
 | Core fit, RMS relative error (%) | model | 4.34 | 6.95 | 3.52 | at most 8 (project) |
 | Servo fit, RMS error up to 3 MHz (dB) | model | 0.87 | 1.00 | 0.65 | at most 2 (project) |
-| XO against 0.55 V in the agreement trials (mV) | model | 3.4 | 4.0 | 5.0 | at most 25 (project) |
+| XO against 0.55 V in the agreement trials (mV) | model | 3.5 | 4.0 | 5.2 | at most 25 (project) |
 | Supply current with EN low (uA) | top | 0.24 | 0.12 | 1.47 | at most 2 (project) |
 | Threshold amplitude of detector and comparator (mV) | top | 419.6 | 419.6 | 419.6 | 360 to 440 (project) |
 | Power over loss, less one, from 0.8 a_th (%) | top | 25.2 | 26.0 | 24.3 | above 0 (project) |
@@ -139,6 +139,18 @@ corner crossings (the squarer's loop margin of 43.5 deg at ss with bcs
 passives, a squarer bench that stops at ff with wcs passives, the core
 bench's settling guard at two crossings), and the CPU time of the top and
 model benches, about 23 and 14 minutes a corner against the plan's 12 and 8.
+
+The verdict of that run was `SIGNOFF OPEN` for signoff/remxo.toml: lock
+passed, the spec check passed 51 of its 52 items with the one failing row
+(search_distance) pending, and the three planted faults were caught (the
+swapped comparator fails function_tt, the detector's divider at half length
+fails the model's amplitude row with 262.5 to 265.5 mV, and the LSB kept on
+a reading above fails logic_bench). The three drawn cells' configurations
+gave `SIGNOFF PASS`, the ladder's planted layout fault caught by LVS. The
+whole `.ci/run` exited 0 after 68 minutes on 8 cores (333 CPU minutes). `signoff run signoff/remxo.toml --release` was started
+once on a clone and stopped after a minute, because it runs every bench
+again for about an hour; with rows open in signoff/pending it cannot give
+`SIGNOFF PASS`, and no release is cut.
 
 ## 2 Use
 
