@@ -575,8 +575,7 @@ def main():
             print("note: the run ends within 1 ms of READY, so ripple_pct is not given")
         else:
             keep = (run["t"] >= run["t_ready"]) & (run["t"] <= after)
-            envelope = run["envelope"][keep]
-            print(f"ripple_pct = {100 * (envelope.max() - envelope.min()) / envelope.mean():.3f}")
+            print(f"ripple_pct = {measure.spread_pct(run['envelope'][keep]):.3f}")
     steps = run["steps"]
 
     # LOAD from rest with the found code

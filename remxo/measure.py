@@ -281,6 +281,23 @@ def envelope_ripple_pct(t, v, t_start, t_stop, period):
     return 100.0 * float(np.max(amplitudes) - np.min(amplitudes)) / mean
 
 
+def spread_pct(values):
+    """Peak-to-peak spread of sampled levels over their mean, in percent.
+
+    Serves an envelope that a detector already gives as one level a sample,
+    where envelope_ripple_pct needs the oscillating waveform itself.
+    """
+    levels = np.asarray(values, dtype=float)
+    if levels.ndim != 1 or levels.size < 2:
+        raise MeasureError("spread needs at least two levels in one vector")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("levels hold nan or inf")
+    mean = float(np.mean(levels))
+    if mean <= 0:
+        raise MeasureError("the mean level is not above zero")
+    return 100.0 * float(np.max(levels) - np.min(levels)) / mean
+
+
 def _settling_fit(times, values, tau):
     decay = np.exp(-times / tau)
     matrix = np.column_stack([np.ones_like(times), decay])

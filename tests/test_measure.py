@@ -489,3 +489,30 @@ def test_code_error_rejects_bad_target():
         measure.code_error_lsb(3, RADIX_WEIGHTS, float("nan"))
     with pytest.raises(MeasureError):
         measure.code_error_lsb(1 << 10, RADIX_WEIGHTS, 1e-6)
+
+
+# ---------------------------------------------------------------
+# Spread of sampled levels
+# ---------------------------------------------------------------
+def test_spread_pct_known_answer():
+    # 396 to 404 around a mean of 400: 2 %
+    assert measure.spread_pct([400.0, 404.0, 396.0, 400.0]) == pytest.approx(2.0)
+    # half the swing on the same mean halves the spread
+    assert measure.spread_pct([400.0, 402.0, 398.0, 400.0]) == pytest.approx(1.0)
+
+
+def test_spread_pct_extremes_in_either_order():
+    rising = [396.0, 398.0, 402.0, 404.0]
+    assert measure.spread_pct(rising) == pytest.approx(2.0)
+    assert measure.spread_pct(rising[::-1]) == pytest.approx(2.0)
+
+
+def test_spread_pct_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([400.0])
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([400.0, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([-1.0, -2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([[400.0, 401.0]])
