@@ -28,11 +28,10 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES.parent))
 
-import top                                      # noqa: E402
-from remxo import fit, measure                  # noqa: E402
+from remxo import decks, fit, measure, spice    # noqa: E402
+from remxo.decks import BITS, ESR, F_LOADED, L_MOTIONAL  # noqa: E402
 from remxo.search import sar_search             # noqa: E402
-from top import (BITS, ESR, F_LOADED, L_MOTIONAL, ROOT, RUN, VDD,  # noqa: E402
-                 BenchError, deck_head, echoed, simulate)
+from remxo.spice import ROOT, RUN, VDD, BenchError, deck_head, echoed, simulate  # noqa: E402
 
 TEMP   = float(os.environ.get("SIGNOFF_TEMP", "nan"))
 CORNER = os.environ.get("SIGNOFF_CORNER", "")
@@ -81,7 +80,7 @@ BOLTZMANN = 1.380649e-23
 
 
 def spiceinit():
-    top.spiceinit()
+    spice.spiceinit()
     lines = []
     for name in ("remxo_core.osdi", "remxo_servo.osdi"):
         path = OSDI / name
@@ -145,7 +144,7 @@ def bias_currents(code):
         lines += [f"alterparam code = {value}", "reset", "op",
                   "let ixo = i(VXO)", f'echo "ixo{index} = $&ixo"']
     curve = RUN / f"{name}_curve.txt"
-    body = deck_head("bias currents") + top.supplies(stages=False) + top.code_sources(0) + bias_loads() + "\n".join([
+    body = deck_head("bias currents") + decks.supplies(stages=False) + decks.code_sources(0) + bias_loads() + "\n".join([
         "XMIR  iref en psum in_lad ipk ibs xo vdd vss remxo_mirror",
         f"XLAD  {CODE_NODES} psum in_lad vdd vss remxo_ladder",
         f"VXO   xo 0 dc {XO_LEVEL}",
@@ -174,7 +173,7 @@ def bias_currents(code):
 def servo_response(code):
     """VB against XO, DC and AC, with XO held from the bench and the core at code."""
     name = "servo"
-    body = deck_head("servo response") + top.supplies(stages=False) + top.code_sources(code) + "\n".join([
+    body = deck_head("servo response") + decks.supplies(stages=False) + decks.code_sources(code) + "\n".join([
         "XCORE xi xo vref ibs vdd vss remxo_core",
         "XMIR  iref en psum in_lad ipk ibs xo vdd vss remxo_mirror",
         f"XLAD  {CODE_NODES} psum in_lad vdd vss remxo_ladder",
@@ -209,8 +208,8 @@ def servo_response(code):
 def port_admittances(code):
     """Capacitance at XI and XO at the operating point of code, each with the other held."""
     name = "ports_op"
-    body = deck_head("operating point") + top.supplies(stages=False) + top.code_sources(code) + top.trial_instance() + "\n".join([
-        f"CSHUNT xi xo {top.C_SHUNT}",
+    body = deck_head("operating point") + decks.supplies(stages=False) + decks.code_sources(code) + decks.trial_instance() + "\n".join([
+        f"CSHUNT xi xo {decks.C_SHUNT}",
         ".control",
         "op",
         'echo "xi = $&v(xi)"',
@@ -219,7 +218,7 @@ def port_admittances(code):
         ".end", ""])
     levels = echoed(name, simulate(name, body), ["xi", "xo"])
     name = "ports_ac"
-    body = deck_head("port admittances") + top.supplies(stages=False) + top.code_sources(code) + top.trial_instance() + "\n".join([
+    body = deck_head("port admittances") + decks.supplies(stages=False) + decks.code_sources(code) + decks.trial_instance() + "\n".join([
         f"VFI   xi 0 dc {levels['xi']:.9g} ac 1",
         f"VFO   xo 0 dc {levels['xo']:.9g} ac 0",
         ".control",
@@ -283,7 +282,7 @@ def threshold():
         if levels is None:
             levels = [bracket[0] - coarse] + list(np.arange(bracket[0] - 2 * THRESHOLD_FINE,
                                                             bracket[1] + THRESHOLD_FINE / 2, THRESHOLD_FINE))
-        reads = top.threshold_staircase([float(level) for level in levels], top.GATE_DC)
+        reads = decks.threshold_staircase([float(level) for level in levels], decks.GATE_DC)
         if reads != sorted(reads) or not reads[-1] or reads[0]:
             raise BenchError("the comparator does not read below at the low end and above at the high end, "
                              "or reads out of order: " + " ".join("above" if read else "below" for read in reads))
@@ -372,15 +371,12 @@ def code_sum():
 
 def startup_run(circuit, a_th, stop_ms, load=False, code_in=0):
     """Power-up from a supply ramp with a seeded crystal start and the logic from reset."""
-    name = f"{'load' if load else 'startup'}_{len(top.RUNS):02d}"
+    name = spice.run_name("load" if load else "startup")
     stop = stop_ms * 1e-3
     body = deck_head("model power-up", method="trap") + "\n".join([
-        ".param enable = 1",
-        ".param supply_start = 0",
-        f".param supply_ramp = {SUPPLY_RAMP_US}u",
-        f".include {ROOT / 'benches/supplies.inc'}",
+        decks.supplies(stages=False, start=0, ramp=f"{SUPPLY_RAMP_US}u"),
         "RCLK   clk_src clk 1k",
-        top.crystal(seeded_kick()),
+        decks.crystal(seeded_kick()),
         circuit,
         detector(a_th),
         code_sum(),
@@ -435,11 +431,11 @@ def step_count(text):
 
 def envelope_run(circuit, code, kick):
     """Crystal at a fixed code from a start below balance, for the envelope time constant."""
-    name = f"envelope_{len(top.RUNS):02d}"
+    name = spice.run_name("envelope")
     stop = TAU_MS * 1e-3
-    body = deck_head("model envelope", method="trap") + top.supplies(stages=False) + top.code_sources(code) + "\n".join([
+    body = deck_head("model envelope", method="trap") + decks.supplies(stages=False) + decks.code_sources(code) + "\n".join([
         "RCLK   clk_src clk 1k",
-        top.crystal(kick),
+        decks.crystal(kick),
         circuit,
         detector(1.0),
         ".option interp",
@@ -465,13 +461,13 @@ def balance(code, drive, nodes, circuit=None):
     bracket the balance, on transistors warm-started from the first. Returns
     the amplitude and XO's DC in every window.
     """
-    settled = top.rneg_trial(code, drive, nodes, circuit=circuit)
+    settled = decks.rneg_trial(code, drive, nodes, circuit=circuit)
     trials = []
     for share in AGREE_DRIVES:
         if circuit is None:
-            trials.append(top.rneg_trial(code, share * drive, nodes, settled["state"], top.STEP_TRIAL_US))
+            trials.append(decks.rneg_trial(code, share * drive, nodes, settled["state"], decks.STEP_TRIAL_US))
         else:
-            trials.append(top.rneg_trial(code, share * drive, nodes, circuit=circuit))
+            trials.append(decks.rneg_trial(code, share * drive, nodes, circuit=circuit))
     amplitude = measure.balance_amplitude((trials[0]["gate"], trials[0]["rneg"]),
                                           (trials[1]["gate"], trials[1]["rneg"]), ESR)
     return amplitude, [trial["xo_dc"] for trial in [settled] + trials]
@@ -484,10 +480,10 @@ def sweep_balance(code, drive, circuit):
     balance, as a current-limited core's resistance falls about as 1/A, and
     two trials 10 % either side of it bracket the balance.
     """
-    first = top.rneg_trial(code, drive, [], circuit=circuit)
+    first = decks.rneg_trial(code, drive, [], circuit=circuit)
     estimate = first["gate"] * first["rneg"] / ESR
     scale = drive / first["gate"]
-    low, high = (top.rneg_trial(code, share * estimate * scale, [], circuit=circuit) for share in (0.9, 1.1))
+    low, high = (decks.rneg_trial(code, share * estimate * scale, [], circuit=circuit) for share in (0.9, 1.1))
     return measure.balance_amplitude((low["gate"], low["rneg"]), (high["gate"], high["rneg"]), ESR)
 
 
@@ -495,7 +491,7 @@ def sweep_balance(code, drive, circuit):
 # Main
 # ---------------------------------------------------------------
 def main():
-    if not top.HEADER or not top.NETLIST or math.isnan(VDD) or math.isnan(TEMP):
+    if not spice.HEADER or not spice.NETLIST or math.isnan(VDD) or math.isnan(TEMP):
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
     if not LOGIC_SO.exists():
         raise BenchError(f"{LOGIC_SO} is missing; run make rtl")
@@ -528,7 +524,7 @@ def main():
     print(f"servo_fit_err_db = {servo_error:.2f}")
 
     # ports and threshold
-    nodes = top.state_nodes()
+    nodes = decks.state_nodes()
     cxi, cxo = port_admittances(probe_code)
     rb = core_resistor("XRB")
     rdiv = core_resistor("XRX1") + core_resistor("XRX2")
@@ -542,13 +538,13 @@ def main():
     # the integration step and method of the start-up run, so that the
     # distance between the two shows the search alone
     middle = 1 << (BITS - 1)
-    drive = a_th / top.GATE_PER_AMPERE
-    drive *= a_th / top.rneg_trial(middle, drive, [], circuit=circuit)["gate"]
+    drive = a_th / decks.GATE_PER_AMPERE
+    drive *= a_th / decks.rneg_trial(middle, drive, [], circuit=circuit)["gate"]
     trials = {}
 
     def above(code):
         if code not in trials:
-            trials[code] = top.rneg_trial(code, drive, [], circuit=circuit, step_ns=STEP_NS, method="trap")
+            trials[code] = decks.rneg_trial(code, drive, [], circuit=circuit, step_ns=STEP_NS, method="trap")
         return trials[code]["rneg"] > ESR
 
     best, _ = sar_search(above, BITS)
@@ -615,8 +611,8 @@ def main():
         for sweep_code in SWEEP_CODES:
             rows.append(f"{sweep_code},{sweep_balance(sweep_code, drive, circuit) * 1e3:.2f}")
         (RUN / "balance_sweep.csv").write_text("\n".join(rows) + "\n")
-    print(f"note: {len(top.RUNS)} ngspice runs, the longest {steps} time steps")
+    print(f"note: {spice.run_count()} ngspice runs, the longest {steps} time steps")
 
 
 if __name__ == "__main__":
-    top.run_bench(main, "model")
+    spice.run_bench(main, "model")

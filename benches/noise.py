@@ -52,20 +52,15 @@ from pathlib import Path
 
 import numpy as np
 
-BENCHES = Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
-sys.path.insert(0, str(BENCHES.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import top                                      # noqa: E402
-from remxo import measure                       # noqa: E402
-from top import (BITS, C_SHUNT, ESR, F_LOADED, L_MOTIONAL, RUN, VDD,  # noqa: E402
-                 BenchError, echoed)
+from remxo import decks, measure, spice                        # noqa: E402
+from remxo.decks import BITS, C_SHUNT, ESR, F_LOADED, L_MOTIONAL  # noqa: E402
+from remxo.spice import RUN, VDD, BenchError, echoed, simulate    # noqa: E402
 
 # ---------------------------------------------------------------
 # Bench constants
 # ---------------------------------------------------------------
-# VREFS of the bench supplies, stepped by alter
-VREF         = 0.8
 BOLTZMANN    = 1.380649e-23
 OFFSET       = 1e3
 XO_TARGET    = 0.55
@@ -112,8 +107,10 @@ def deck_head(title):
     # whole-circuit bench's relative tolerance of 1e-3 serves its long
     # transients, and the operating points here keep the configuration's
     # 1e-4. The decks save every vector, because ngspice runs no .noise
-    # under .save.
-    return top.deck_head(title) + ".option sparse reltol=1e-4\n"
+    # under .save. Plain Newton from zero found the mirror deck's operating
+    # point or not depending on the last bit of VREF's level, so every
+    # operating point here starts with gmin stepping (noopiter).
+    return spice.deck_head(title) + ".option sparse reltol=1e-4 noopiter\n"
 
 
 # ---------------------------------------------------------------
@@ -140,7 +137,7 @@ def resistor_check(kelvin):
             "echo \"density = $&density\"",
             ".endc",
             ".end", ""])
-        values = echoed(name, top.simulate(name, body), ["resistance", "density"])
+        values = echoed(name, simulate(name, body), ["resistance", "density"])
         resistance = values["resistance"]
         if resistance <= 0:
             raise BenchError(f"{name}: the strip shows {resistance} ohm")
@@ -157,7 +154,7 @@ def resistor_check(kelvin):
 # ---------------------------------------------------------------
 def top_lines(code, extra=()):
     """Whole circuit at code with the bench supplies, CLK held low at DC."""
-    return top.supplies() + top.code_sources(code) + top.top_instance() + "\n".join([
+    return decks.supplies() + decks.code_sources(code) + decks.top_instance() + "\n".join([
         f"CSHUNT  xi xo {C_SHUNT}                 ; crystal's C0, motional arm open",
         "IARM    xi xo dc 0 ac 1               ; stands for the arm in AC, open at DC",
         *extra, ""])
@@ -192,7 +189,7 @@ def circuit_noise(code):
         "echo \"s_xo = $&s_xo\"",
         ".endc",
         ".end", ""])
-    text = top.simulate(name, body)
+    text = simulate(name, body)
     values = echoed(name, text, ["xi_dc", "xo_dc", "idd", "rneg", "x_arm", "z_gate", "density", "s_xo"])
     values["parts"] = contributions(text)
     return values
@@ -269,7 +266,7 @@ def core_transistor(gate, drain):
         "wrdata core.txt onoise_spectrum",
         ".endc",
         ".end", ""])
-    values = echoed(name, top.simulate(name, body), ["id", "gm"])
+    values = echoed(name, simulate(name, body), ["id", "gm"])
     if values["id"] <= 0 or values["gm"] <= 0:
         raise BenchError(f"{name}: drain current {values['id']} A, gm {values['gm']} S")
     frequency, (density,) = measure.read_wrdata(RUN / "core.txt")
@@ -331,7 +328,7 @@ def balance_reactance(code, gm, rneg):
         ]
     lines += [".endc", ".end", ""]
     figures = [f"{kind}_{index}" for index in range(len(trims)) for kind in ("r", "x")]
-    values = echoed(name, top.simulate(name, "\n".join(lines)), figures)
+    values = echoed(name, simulate(name, "\n".join(lines)), figures)
     resistance = [values[f"r_{index}"] for index in range(len(trims))]
     reactance = [values[f"x_{index}"] for index in range(len(trims))]
     if abs(resistance[0] / rneg - 1) > 0.01:
@@ -349,12 +346,13 @@ def balance_reactance(code, gm, rneg):
 def reference_reactance(code, trim):
     """Reactance against XO's DC, moved by the servo's reference at the balance trim."""
     name = "reference"
+    _, vref = decks.references()
     lines = [deck_head("reactance against XO's DC"),
              top_lines(code, trim_lines(trim)),
              ".control"]
     for case, step in (("up", REFERENCE_STEP), ("down", -REFERENCE_STEP)):
         lines += [
-            f"alter vrefs dc = {VREF + step}",
+            f"alter vrefs dc = {vref + step}",
             "op",
             f"let xo_{case} = v(xo)",
             f"echo \"xo_{case} = $&xo_{case}\"",
@@ -363,7 +361,7 @@ def reference_reactance(code, trim):
             f"echo \"x_{case} = $&x_{case}\"",
         ]
     lines += [".endc", ".end", ""]
-    values = echoed(name, top.simulate(name, "\n".join(lines)), ["xo_up", "xo_down", "x_up", "x_down"])
+    values = echoed(name, simulate(name, "\n".join(lines)), ["xo_up", "xo_down", "x_up", "x_down"])
     moved = values["xo_up"] - values["xo_down"]
     if moved < REFERENCE_STEP / 4:
         raise BenchError(f"{name}: XO moved {moved * 1e3:.2f} mV for {2 * REFERENCE_STEP * 1e3:.0f} mV of VREF")
@@ -378,10 +376,10 @@ def mirror_current_noise(code):
     servo holds XO, so the core carries this current.
     """
     name = "mirror"
-    body = deck_head("mirror output current noise") + top.supplies(stages=False) + top.code_sources(code) + "\n".join([
+    body = deck_head("mirror output current noise") + decks.supplies(stages=False) + decks.code_sources(code) + "\n".join([
         "xcore   xi xo vref ibs vdd vss remxo_core",
         "xmirror iref en psum in_lad ipk ibs xo_m vdd vss remxo_mirror",
-        f"xladder {top.codes()} psum in_lad vdd vss remxo_ladder",
+        f"xladder {decks.codes()} psum in_lad vdd vss remxo_ladder",
         "xipk    vdd ipk vss rhigh w=0.5u l=20u b=0      ; stands for the detector's bias load",
         "VSENSE  xo_m xo dc 0",
         "HSENSE  out 0 VSENSE 1",
@@ -397,7 +395,7 @@ def mirror_current_noise(code):
         "print all",
         ".endc",
         ".end", ""])
-    text = top.simulate(name, body)
+    text = simulate(name, body)
     values = echoed(name, text, ["current", "s_current"])
     if values["current"] <= 0:
         raise BenchError(f"{name}: mirror output {values['current']} A")
@@ -426,10 +424,9 @@ def searched():
 
 
 def main():
-    if not top.HEADER or not top.NETLIST or math.isnan(VDD) or math.isnan(TEMP):
+    if not spice.HEADER or not spice.NETLIST or math.isnan(VDD) or math.isnan(TEMP):
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
-    RUN.mkdir(parents=True, exist_ok=True)
-    top.spiceinit()
+    spice.spiceinit()
     kelvin = TEMP + 273.15
     kt = BOLTZMANN * kelvin
 
@@ -512,8 +509,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "noise")

@@ -10,16 +10,22 @@ to follow one code step. XO's DC is printed for each window, and a window
 counts as settled when XO's DC over it lies within SETTLED_MV of the level
 that the first, long run settled to.
 
-The bench makes 22 ngspice runs a corner. The longest are the two
-whole-circuit runs with the logic, 8 us at a step of at most 1 ns, which
-took 11,876 steps and about three CPU minutes at ss_cold on the extracted
-ladder, mirror and core transistor; the whole corner took about 20 CPU
-minutes there, with other runs sharing the machine.
+The bench makes 22 ngspice runs a corner, in parallel workers where they
+are independent: the EN-low run, the threshold staircases and the node
+list side by side, then the search's chain of warm-started trials alone,
+then the AC run and the two branches at 0.8 and 1.2 times the drive
+(settling trial, crystal run, logic run) side by side. The longest runs
+are the two whole-circuit runs with the logic, 8 us at a step of at most
+1 ns, which took 11,876 steps and about three CPU minutes at ss_cold on
+the extracted ladder, mirror and core transistor. At tt the corner took
+19.2 CPU minutes in ngspice and 13.1 minutes of wall time with three
+workers (signoff sim, extracted core transistor, mirror and ladder), of
+which the search's chain took about eight.
+
+--at iref=VALUE and --at vref=VALUE set IREF's current and VREF's level
+in every deck.
 """
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -27,40 +33,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from remxo import measure               # noqa: E402
-from remxo.search import sar_search     # noqa: E402
-
-# ---------------------------------------------------------------
-# Crystal, as in crystal.inc, and bench constants
-# ---------------------------------------------------------------
-ESR          = 80.0
-L_MOTIONAL   = 9.9e-3
-C_MOTIONAL   = 10e-15
-C_SHUNT      = 3e-12
-C_LOAD       = 10e-12
-F_SERIES     = 1 / (2 * math.pi * math.sqrt(L_MOTIONAL * C_MOTIONAL))
-F_LOADED     = F_SERIES * (1 + C_MOTIONAL / (2 * (C_SHUNT + C_LOAD)))
-PERIOD       = 1 / F_LOADED
-BITS         = 10
-
-# detector drive level, and a first guess of gate swing per motional ampere
-GATE_DC         = 0.3
-GATE_PER_AMPERE = 500.0
+from remxo import decks, measure, spice                      # noqa: E402
+from remxo.decks import (BITS, C_SHUNT, ESR, F_LOADED, GATE_DC,  # noqa: E402
+                         GATE_PER_AMPERE, STEP_NS, STEP_TRIAL_US, code_sources, crystal,
+                         initial_conditions, rneg_trial, supplies, top_instance, window_levels)
+from remxo.search import sar_search                          # noqa: E402
+from remxo.spice import ROOT, VDD, BenchError, deck_head, echoed, note, simulate, waveform  # noqa: E402
 
 # ---------------------------------------------------------------
 # Run lengths, in simulated time
 # ---------------------------------------------------------------
 THRESHOLD_RANGE   = (0.28, 0.52)
 STAIR_LEVELS      = 8
-STAIR_SETTLE_US   = 3
-STAIR_US          = 2
-STEP_NS           = 1.0
-SETTLE_US         = 40
-TRIAL_US          = 6
-STEP_TRIAL_US     = 14
-TRIAL_RAMP_US     = 1.5
-TRIAL_WINDOW_US   = 2.5
-TRIAL_STEP_NS     = 2.0
 CRYSTAL_US        = 10
 CRYSTAL_WINDOW_US = 4
 CRYSTAL_STEP_NS   = 1.0
@@ -73,246 +57,10 @@ OFF_WINDOW_US     = 1
 # a window is settled when XO's DC is this close to the long run's level
 SETTLED_MV = 25
 
-# nodes whose settled state carries from one run to the next
-STATE_PREFIXES = ("xtop.xcore.", "xtop.xmirror.", "xtop.xladder.")
-STATE_NODES    = ("xi", "xo", "xtop.psum", "xtop.in_lad", "xtop.ibs")
-
-# The ladder's switch drivers follow the code sources, and forcing their
-# old levels against the logic's first edges stopped a run with
-# "timestep too small", so they start from the operating point.
-STATE_SKIP     = re.compile(r"xtop\.xladder\.[pq]\d+$")
-
-ROOT    = Path(__file__).resolve().parent.parent
-RUN     = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "top"))
-HEADER  = os.environ.get("SIGNOFF_HEADER")
-NETLIST = os.environ.get("SIGNOFF_NETLIST")
-VDD     = float(os.environ.get("SIGNOFF_VDD", "nan"))
-KIT     = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-
-FAILURES = ("error", "timestep too small", "aborted", "singular matrix",
-            "no such vector", "could not find", "unknown subckt")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ---------------------------------------------------------------
-# ngspice runs
-# ---------------------------------------------------------------
-def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        lines.append(f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}")
-    (RUN / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def deck_head(title, method="gear"):
-    # A relative tolerance of 1e-3 ran these long transients three times
-    # faster than the configuration's 1e-4.
-    return "\n".join([
-        f"REMXO {title}",
-        f".include {HEADER}",
-        f".option reltol=1e-3 method={method}",
-        f".include {NETLIST}",
-        f".include {KIT / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
-        f".include {ROOT / 'ip/remxo_core.sp'}",
-        f".include {ROOT / 'ip/remxo_top.sp'}",
-        ""])
-
-
-def simulate(name, body):
-    """Write and run one deck, return its log text."""
-    deck = RUN / f"{name}.sp"
-    log = RUN / f"{name}.log"
-    deck.write_text(body)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
-                            cwd=RUN, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    lowered = text.lower()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    for word in FAILURES:
-        if word in lowered:
-            raise BenchError(f"{name}: ngspice reported '{word}', see {log}")
-    RUNS.append(name)
-    return text
-
-
-def echoed(name, text, figures):
-    """The figures that a run echoed as 'name = number'."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    missing = [figure for figure in figures if figure not in values]
-    if missing:
-        raise BenchError(f"{name}: no value for {', '.join(missing)}")
-    return values
-
-
-def waveform(name, columns):
-    t, data = measure.read_wrdata(RUN / f"{name}.txt")
-    if len(data) != columns:
-        raise BenchError(f"{name}.txt: {len(data)} columns, {columns} expected")
-    return t, data
-
-
-RUNS = []
-
-
-# ---------------------------------------------------------------
-# Settled state carried between runs
-# ---------------------------------------------------------------
-def state_nodes():
-    """Nodes of core, mirror and ladder, read from one operating point."""
-    name = f"nodes_{len(RUNS):02d}"
-    body = deck_head("node list") + supplies(stages=False) + code_sources(0) + trial_instance() + "\n".join([
-        ".control",
-        "op",
-        "print all",
-        ".endc",
-        ".end", ""])
-    text = simulate(name, body)
-    nodes = []
-    for line in text.splitlines():
-        match = re.match(r"^\s*([\w.]+)\s*=\s*[-+0-9.eE]+\s*$", line)
-        if not match:
-            continue
-        node = match.group(1).lower()
-        if STATE_SKIP.match(node):
-            continue
-        if node in STATE_NODES or node.startswith(STATE_PREFIXES):
-            nodes.append(node)
-    if "xi" not in nodes or "xo" not in nodes or len(nodes) < 10:
-        raise BenchError(f"{name}: the node list holds {len(nodes)} nodes")
-    return nodes
-
-
-def state_measures(nodes, stop):
-    """Control lines that echo each node's mean over the last period."""
-    lines = []
-    for index, node in enumerate(nodes):
-        lines.append(f"meas tran state{index} avg v({node}) from={stop - PERIOD:.12g} to={stop:.12g}")
-        lines.append(f'echo "state{index} = $&state{index}"')
-    return lines
-
-
-def read_state(name, text, nodes):
-    values = echoed(name, text, [f"state{index}" for index in range(len(nodes))])
-    return {node: values[f"state{index}"] for index, node in enumerate(nodes)}
-
-
-def initial_conditions(state):
-    return "".join(f".ic v({node})={value:.9g}\n" for node, value in state.items())
-
-
-# ---------------------------------------------------------------
-# Bench pieces
-# ---------------------------------------------------------------
-def supplies(enable=True, stages=True):
-    """Macro supply VDD apart from the bench's logic supply VDDL, held from the start.
-
-    stages adds the kit buffers on the clock and the outputs, which only
-    decks with the comparator or the squarer need.
-    """
-    lines = [
-        f".param enable = {1 if enable else 0}",
-        ".param supply_start = 1",
-        ".param supply_ramp = 1n",
-        f".include {ROOT / 'benches/supplies.inc'}",
-    ]
-    if stages:
-        lines.append(f".include {ROOT / 'benches/stages.inc'}")
-    return "\n".join(lines + [""])
-
-
-def code_sources(code):
-    return f".param code = {code}\n.include {ROOT / 'benches/codes.inc'}\n"
-
-
-def codes():
-    return " ".join(f"code{bit}" for bit in reversed(range(BITS)))
-
-
-def top_instance():
-    return f"XTOP xi xo iref vref clk en {codes()} cmp clk_out vdd vss remxo_top\n"
-
-
-def trial_instance():
-    """Core, mirror and ladder under the instance names of remxo_top.
-
-    The detector's bias sink is loaded by a resistor in place of the
-    detector, and the comparator and squarer are left out, because their
-    fast edges hold the time step down.
-    """
-    ports = " ".join(f"CODE{bit}" for bit in reversed(range(BITS)))
-    return "\n".join([
-        f".subckt remxo_trial XI XO IREF VREF EN {ports} VDD VSS",
-        "xcore   XI XO VREF IBS VDD VSS remxo_core",
-        "xmirror IREF EN PSUM IN_LAD IPK IBS XO VDD VSS remxo_mirror",
-        f"xladder {ports} PSUM IN_LAD VDD VSS remxo_ladder",
-        "xipk    VDD IPK VSS rhigh w=0.5u l=20u b=0",
-        ".ends remxo_trial",
-        f"XTOP xi xo iref vref en {codes()} vdd vss remxo_trial",
-        ""])
-
 
 # ---------------------------------------------------------------
 # Threshold amplitude of detector and comparator
 # ---------------------------------------------------------------
-def threshold_staircase(levels, gate_dc):
-    """Comparator reads along a rising staircase of gate amplitudes.
-
-    The detector follows a rising amplitude within a few cycles, so each
-    level is held for STAIR_US and read at the last falling clock edge
-    in it. Returns one decision a level.
-    """
-    name = f"threshold_{len(RUNS):02d}"
-    settle = STAIR_SETTLE_US * 1e-6
-    hold = STAIR_US * 1e-6
-    stop = settle + hold * len(levels)
-    points = [f"0 {levels[0]}"]
-    for index, level in enumerate(levels):
-        begin = settle + index * hold
-        if index:
-            points.append(f"{begin:.9g} {levels[index - 1]} {begin + 2e-9:.9g} {level}")
-    points.append(f"{stop:.9g} {levels[-1]}")
-    body = deck_head("threshold amplitude") + supplies() + "\n".join([
-        "XMIR  iref en psum in_lad ipk ibs xo_load vdd vss remxo_mirror",
-        "RPSUM vdd psum 20k",
-        "RLAD  vdd in_lad 10k",
-        "RIBS  vdd ibs 200k",
-        "RXO   xo_load 0 2k",
-        f"VENV  envelope 0 pwl({' '.join(points)})",
-        f"BXI   xi_src 0 v = {gate_dc} + v(envelope) * sin(2 * pi * {F_LOADED} * time)",
-        "RXI   xi_src xi 200",
-        "XPK   xi vref ipk vpk vrep vdd vss remxo_pkdet",
-        "XCMP  vpk vrep clk en cmp vdd vss remxo_cmp",
-        "CSQ   xi vss 70f",
-        ".save v(cmp) v(clk) v(envelope)",
-        ".control",
-        f"tran 2n {stop:.9g} 0 {STEP_NS}n",
-        f"wrdata {name}.txt v(cmp) v(clk) v(envelope)",
-        ".endc",
-        ".end", ""])
-    simulate(name, body)
-    t, (cmp, clk, _) = waveform(name, 3)
-    falls, samples = measure.sample_at_edges(t, cmp, clk, VDD / 2)
-    reads = []
-    for index in range(len(levels)):
-        end = settle + (index + 1) * hold
-        inside = samples[(falls > end - hold + 0.5e-6) & (falls < end)]
-        if inside.size == 0:
-            raise BenchError(f"{name}: no clock edge at level {index}")
-        if 0.2 * VDD < inside[-1] < 0.8 * VDD:
-            raise BenchError(f"{name}: comparator output undecided at level {index}")
-        reads.append(bool(inside[-1] > VDD / 2))
-    return reads
-
-
 def threshold_amplitude(gate_dc):
     """Two staircases, coarse then fine; the threshold is the fine bracket's middle."""
     low, high = THRESHOLD_RANGE
@@ -324,9 +72,9 @@ def threshold_amplitude(gate_dc):
         # reach the threshold from below, as the kick does
         if fine:
             levels.insert(0, 2 * low - high)
-        reads = threshold_staircase(levels, gate_dc)
+        reads = decks.threshold_staircase(levels, gate_dc)
         for level, read in zip(levels, reads):
-            print(f"note: threshold staircase {level * 1e3:.1f} mV reads {'above' if read else 'below'}")
+            note(f"threshold staircase {level * 1e3:.1f} mV reads {'above' if read else 'below'}")
         if reads != sorted(reads) or not reads[-1] or reads[0]:
             return None
         first = reads.index(True)
@@ -335,78 +83,11 @@ def threshold_amplitude(gate_dc):
 
 
 # ---------------------------------------------------------------
-# Settled levels of a window
-# ---------------------------------------------------------------
-def window_levels(t, xi, xo, stop, length):
-    """XI's and XO's DC over the window and XO's DC over the one before."""
-    start = stop - length
-    return {
-        "xi_dc": measure.dc_level(t, xi, start, stop, PERIOD),
-        "xo_dc": measure.dc_level(t, xo, start, stop, PERIOD),
-        "xo_before": measure.dc_level(t, xo, start - length, start, PERIOD),
-    }
-
-
-# ---------------------------------------------------------------
-# Large-signal negative resistance with a sinusoidal motional current
-# ---------------------------------------------------------------
-def rneg_trial(code, drive, nodes, state=None, run_us=TRIAL_US, circuit=None, step_ns=TRIAL_STEP_NS, method="gear"):
-    """Core, mirror and ladder at code, the motional arm a sine current.
-
-    At the crystal's Q the motional current is a pure sine, so the arm is
-    driven as one and the power that the core returns to it is measured
-    once the bias has followed. A cold trial ramps the drive in from the
-    operating point and runs SETTLE_US; a warm one starts from state at
-    full drive and runs run_us. The drive is a cosine, which starts the
-    capacitor voltages at their mean. circuit replaces core, mirror and
-    ladder, as the model bench does with its fitted core, and step_ns and
-    method let it match the integration of its start-up runs.
-    """
-    name = f"trial_{len(RUNS):02d}"
-    stop = (SETTLE_US if state is None else run_us) * 1e-6
-    length = TRIAL_WINDOW_US * 1e-6
-    start = stop - length
-    if state is None:
-        arm = f"{drive} * min(time / {TRIAL_RAMP_US * 1e-6}, 1) * cos(2 * pi * {F_LOADED} * time)"
-        warm = ""
-    else:
-        arm = f"{drive} * cos(2 * pi * {F_LOADED} * time)"
-        warm = initial_conditions(state)
-    body = deck_head("large-signal trial", method) + supplies(stages=False) + code_sources(code) + (circuit or trial_instance()) + warm + "\n".join([
-        f"CSHUNT xi xo {C_SHUNT}",
-        f"BARM   xi xo i = {arm}",
-        ".control",
-        f"tran 1n {stop:.9g} {start - length:.9g} {step_ns}n",
-        f"meas tran idd avg i(vdd) from={start:.9g} to={stop:.9g}",
-        "echo \"idd = $&idd\"",
-        *state_measures(nodes, stop),
-        f"let arm = {drive} * cos(2 * pi * {F_LOADED} * time)",
-        f"wrdata {name}.txt v(xi) v(xo) arm",
-        ".endc",
-        ".end", ""])
-    text = simulate(name, body)
-    values = echoed(name, text, ["idd"])
-    t, (xi, xo, arm_current) = waveform(name, 3)
-    result = window_levels(t, xi, xo, stop, length)
-    result.update({
-        "code": code,
-        "rneg": measure.rneg_large_signal(t, xi - xo, arm_current, start, stop),
-        "gate": measure.amplitude(t, xi, start, stop),
-        "idd": -values["idd"],
-        "state": read_state(name, text, nodes),
-    })
-    print(f"note: {name} code {code:4d}: {result['rneg']:7.2f} ohm at {result['gate'] * 1e3:6.1f} mV, "
-          f"XO {result['xo_dc'] * 1e3:6.1f} mV (window before {result['xo_before'] * 1e3:6.1f}), "
-          f"XI {result['xi_dc'] * 1e3:6.1f} mV")
-    return result
-
-
-# ---------------------------------------------------------------
 # Small-signal negative resistance
 # ---------------------------------------------------------------
 def rneg_small_signal(code):
     """Whole circuit at code, motional arm open, C0 kept, AC at the loaded frequency."""
-    name = f"ac_{len(RUNS):02d}"
+    name = spice.run_name("ac")
     body = deck_head("small-signal negative resistance") + supplies() + code_sources(code) + top_instance() + "\n".join([
         f"CSHUNT xi xo {C_SHUNT}",
         "IAC    xi xo dc 0 ac 1",
@@ -423,14 +104,9 @@ def rneg_small_signal(code):
 # ---------------------------------------------------------------
 # Whole circuit with the crystal, from a start amplitude
 # ---------------------------------------------------------------
-def crystal(kick):
-    """Crystal whose motional current starts at kick."""
-    return f".param kick = {kick}\n.include {ROOT / 'benches/crystal.inc'}\n"
-
-
 def crystal_run(code, kick, state, logic=False):
     """Whole circuit with the crystal, warm-started from state; at a fixed code, or with the logic from reset."""
-    name = f"{'logic' if logic else 'crystal'}_{len(RUNS):02d}"
+    name = spice.run_name("logic" if logic else "crystal")
     stop = (LOGIC_US if logic else CRYSTAL_US) * 1e-6
     length = CRYSTAL_WINDOW_US * 1e-6
     start = stop - length
@@ -444,7 +120,7 @@ def crystal_run(code, kick, state, logic=False):
             f"VRSTS  rst_src 0 pwl(0 0 {RESET_US}u 0 {RESET_US + 0.002}u {VDD})",
             "RRST   rst_src rst_n 1k",
             "RLOAD  load vss 1k",
-            "XLOGIC clk rst_n en load cmp " + " ".join(["vss"] * BITS) + f" {codes()} ready vddl vss remxo_logic",
+            "XLOGIC clk rst_n en load cmp " + " ".join(["vss"] * BITS) + f" {decks.codes()} ready vddl vss remxo_logic",
         ]
         vectors += ["v(cmp)", "v(clk)"] + [f"v(code{bit})" for bit in range(BITS)]
     else:
@@ -470,9 +146,9 @@ def crystal_run(code, kick, state, logic=False):
     })
     if logic:
         result["reads"], result["codes"] = logic_reads(t, data[3], data[4], data[5:])
-    print(f"note: {name}: {result['rneg']:7.2f} ohm at {result['gate'] * 1e3:6.1f} mV, "
-          f"XO {result['xo_dc'] * 1e3:6.1f} mV (window before {result['xo_before'] * 1e3:6.1f}), "
-          f"XI {result['xi_dc'] * 1e3:6.1f} mV")
+    note(f"{name}: {result['rneg']:7.2f} ohm at {result['gate'] * 1e3:6.1f} mV, "
+         f"XO {result['xo_dc'] * 1e3:6.1f} mV (window before {result['xo_before'] * 1e3:6.1f}), "
+         f"XI {result['xi_dc'] * 1e3:6.1f} mV")
     return result
 
 
@@ -509,7 +185,7 @@ def logic_errors(below, above):
 # ---------------------------------------------------------------
 def disabled_current():
     """Macro supply current with EN low and CLK running, in two windows."""
-    name = f"off_{len(RUNS):02d}"
+    name = spice.run_name("off")
     stop = OFF_US * 1e-6
     length = OFF_WINDOW_US * 1e-6
     body = deck_head("EN low") + supplies(enable=False) + code_sources(0) + top_instance() + "\n".join([
@@ -524,33 +200,51 @@ def disabled_current():
         ".endc",
         ".end", ""])
     values = echoed(name, simulate(name, body), ["last", "before"])
-    print(f"note: {name}: {-values['last'] * 1e6:.3f} uA, window before {-values['before'] * 1e6:.3f} uA")
+    note(f"{name}: {-values['last'] * 1e6:.3f} uA, window before {-values['before'] * 1e6:.3f} uA")
     return -values["last"]
+
+
+# ---------------------------------------------------------------
+# Branches at 0.8 and 1.2 times the drive
+# ---------------------------------------------------------------
+def branch(code, drive, nodes, state):
+    """Settling trial at drive, then the crystal run and the logic run from its state.
+
+    The trial settles the bias at its own amplitude, because the gate DC
+    moves with it; the 20 % step of drive needs a longer trial than a
+    code step.
+    """
+    settled = rneg_trial(code, drive, nodes, state, STEP_TRIAL_US)
+    fixed = crystal_run(code, drive, settled["state"])
+    logic = crystal_run(code, drive, settled["state"], logic=True)
+    return settled, fixed, logic
 
 
 # ---------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------
 def main():
-    if not HEADER or not NETLIST or math.isnan(VDD):
+    if not spice.HEADER or not spice.NETLIST or math.isnan(VDD):
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
-    RUN.mkdir(parents=True, exist_ok=True)
-    spiceinit()
+    spice.spiceinit()
+    current, voltage = decks.references()
+    note(f"IREF {current * 1e6:.3f} uA, VREF {voltage * 1e3:.1f} mV, {spice.WORKERS} workers")
 
-    # supply current with EN low
-    print(f"idd_off_ua = {disabled_current() * 1e6:.3f}")
-
-    # threshold amplitude of detector and comparator
-    a_th = threshold_amplitude(GATE_DC)
+    # EN-low current, threshold staircases and node list side by side
+    off, a_th, nodes = spice.pool([
+        ("off", disabled_current),
+        ("threshold", lambda: threshold_amplitude(GATE_DC)),
+        ("nodes", decks.state_nodes),
+    ])
+    print(f"idd_off_ua = {off * 1e6:.3f}")
     if a_th is None:
         print("cmp_errors = 1")
-        print("note: the comparator does not read below at the low end and above at the high end")
+        note("the comparator does not read below at the low end and above at the high end")
         return
     print(f"a_th_mv = {a_th * 1e3:.2f}")
 
     # motional current for a_th, found at the middle code: one cold run
     # that settles the bias, then one warm run at the corrected drive
-    nodes = state_nodes()
     middle = 1 << (BITS - 1)
     drive = a_th / GATE_PER_AMPERE
     settled = rneg_trial(middle, drive, nodes)
@@ -574,16 +268,14 @@ def main():
     final = trials.get(code) or rneg_trial(code, drive, nodes, previous[-1]["state"])
     windows += list(trials.values())
 
-    # small-signal negative resistance at the code
-    print(f"rneg_ohm = {rneg_small_signal(code):.2f}")
-
-    # envelope from starts below and above a_th, each warm-started from a
-    # trial settled at its own amplitude, because the gate DC moves with
-    # it; the 20 % step of drive needs a longer trial than a code step
-    low_state = rneg_trial(code, 0.8 * drive, nodes, final["state"], STEP_TRIAL_US)
-    high_state = rneg_trial(code, 1.2 * drive, nodes, final["state"], STEP_TRIAL_US)
-    below = crystal_run(code, 0.8 * drive, low_state["state"])
-    above_run = crystal_run(code, 1.2 * drive, high_state["state"])
+    # small-signal negative resistance at the code, and the envelope from
+    # starts below and above a_th, side by side
+    rneg, (low_state, below, logic_below), (high_state, above_run, logic_above) = spice.pool([
+        ("ac", lambda: rneg_small_signal(code)),
+        ("below", lambda: branch(code, 0.8 * drive, nodes, final["state"])),
+        ("above", lambda: branch(code, 1.2 * drive, nodes, final["state"])),
+    ])
+    print(f"rneg_ohm = {rneg:.2f}")
     windows += [low_state, high_state, below, above_run]
     growth = 100 * (below["rneg"] / ESR - 1)
     decay = 100 * (1 - above_run["rneg"] / ESR)
@@ -598,15 +290,13 @@ def main():
     print(f"xo_settled_mv = {xo_settled * 1e3:.2f}")
     print(f"xo_settle_drift_mv = {abs(settled['xo_dc'] - settled['xo_before']) * 1e3:.2f}")
     print(f"xo_window_error_mv = {offset * 1e3:.2f}")
-    print(f"note: XO's DC lies farthest from the settled level at {worst * 1e3:.1f} mV; "
-          f"the largest change from the window before is {drift * 1e3:.1f} mV")
+    note(f"XO's DC lies farthest from the settled level at {worst * 1e3:.1f} mV; "
+         f"the largest change from the window before is {drift * 1e3:.1f} mV")
     print(f"xo_dc_mv = {(below['xo_dc'] + above_run['xo_dc']) / 2e-3:.2f}")
     print(f"gate_dc_mv = {(below['xi_dc'] + above_run['xi_dc']) / 2e-3:.2f}")
     settled_windows = offset * 1e3 <= SETTLED_MV
 
     # whole circuit with the logic from reset
-    logic_below = crystal_run(code, 0.8 * drive, low_state["state"], logic=True)
-    logic_above = crystal_run(code, 1.2 * drive, high_state["state"], logic=True)
     errors = logic_errors(logic_below, logic_above)
     print(f"cmp_errors = {errors}")
 
@@ -616,18 +306,8 @@ def main():
                                             (above_run["gate"], above_run["rneg"]), ESR)
         print(f"amp_mv = {balance * 1e3:.2f}")
     else:
-        print("note: amp_mv is not given, because a condition of the whole circuit failed")
-    print(f"note: {len(RUNS)} ngspice runs")
-
-
-def run_bench(entry, label):
-    """Run a command bench's main, and exit 1 with the reason when it fails."""
-    try:
-        entry()
-    except (BenchError, measure.MeasureError, OSError) as error:
-        print(f"{label} bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        note("amp_mv is not given, because a condition of the whole circuit failed")
 
 
 if __name__ == "__main__":
-    run_bench(main, "top")
+    spice.run_bench(main, "top")

@@ -15,3 +15,28 @@ crossings: all
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1; \
 	    status=$$?; cat build/crossings.log; exit $$status
+
+# ---------------------------------------------------------------
+# Top bench at the ends of IREF and VREF
+# ---------------------------------------------------------------
+BIAS_CONFIG := crossings/remxo_bias.toml
+BIAS_DIR    := build/bias
+BIAS_CASES  := iref_low:ss_cold:iref=8u iref_high:ff_hot:iref=12u \
+               vref_low:tt:vref=0.78 vref_high:tt:vref=0.82
+
+.PHONY: reference-range
+
+# Outside CI, one top bench at a time, each with its own folder and
+# three workers, about ten minutes each. The figures are recorded in
+# doc/crossings.rst.
+reference-range: all
+	@mkdir -p $(BIAS_DIR)
+	@status=0; \
+	for case in $(BIAS_CASES); do \
+	    name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; setting=$${rest#*:}; \
+	    echo "signoff sim $(BIAS_CONFIG) top --corner $$corner --at $$setting"; \
+	    signoff sim $(BIAS_CONFIG) top --corner $$corner --at $$setting -j 1 \
+	        --out $(BIAS_DIR)/$$name > $(BIAS_DIR)/$$name.log 2>&1 || status=1; \
+	    cat $(BIAS_DIR)/$$name.log; \
+	done; \
+	exit $$status
