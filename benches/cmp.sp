@@ -37,10 +37,25 @@ XDUT  inp inn clk vddc out vddc 0 remxo_cmp
 XBOUT out_buf out vddl 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------
+* Noise operating point
+* ---------------------------------------------------------------
+* The pins stay open through the transient. Before .noise they are set to
+* 1 Ohm, which holds OP and ON at VPIN as in the integration phase. They
+* are noiseless to leave the comparator's devices as the only sources.
+RPINP xdut.op pin 1e15 noisy=0                                                  ; 1.2 fA at most in the transient
+RPINN xdut.on pin 1e15 noisy=0                                                  ; matches RPINP
+VPIN  pin 0 0                                                                   ; set to half the threshold before .noise
+XVT   vt vt 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; size of XM5 and XM6, for their threshold
+IVT   0 vt 1u                                                                   ; just below threshold, as XM5 when regeneration starts
+
+* ---------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------
+* KLU breaks .noise.
+.option sparse
+
 .control
-save v(out) v(inp) v(inn) v(vddc) i(vddc)
+save v(out) v(inp) v(inn) v(vddc) i(vddc) v(xdut.clkb) v(xdut.op) v(xdut.on)
 tran 10n 50u
 let supply = v(vddc)[0]
 
@@ -73,11 +88,59 @@ let offset_mv = offset_v*1000
 meas tran i_avg avg i(vddc) from=20u to=30u
 let idd_ua = -i_avg*1e6
 
+* integration time at the 2 us edge, from CLKB falling to the outputs'
+* common mode reaching the threshold of XM5 and XM6
+let vtn    = @n.xvt.nsg13_lv_nmos[vth]
+let out_cm = (v(xdut.op) + v(xdut.on))/2
+let half   = supply/2
+meas tran t_tail  when v(xdut.clkb)=$&half fall=1 td=1.9u
+meas tran t_regen when out_cm=$&vtn rise=1 td=1.9u
+let t_int    = t_regen - t_tail
+let t_int_ns = t_int*1e9
+let f_noise  = 1/(2*t_int)
+let f_read   = f_noise/10
+
+* ngspice's devices are silent in transient, so the decision's noise is an
+* estimate. The input-referred density comes from .noise with CLK high,
+* both inputs at INN's level and OP and ON held at half the threshold,
+* midway through their integration, and is spread over the integration's
+* noise bandwidth 1/(2 T_int). It is read at a tenth of that bandwidth,
+* above the flicker corner and below the frequency where the gain from
+* the gates starts to rise.
+let vcm = @vinn[dc]
+let pin = vtn/2
+alter vclk dc = $&supply
+alter vinp dc = $&vcm
+alter vinp acmag = 1
+alter rinp = 1
+alter rinn = 1
+alter rinp noisy = 0
+alter rinn noisy = 0
+alter vpin dc = $&pin
+alter rpinp = 1
+alter rpinn = 1
+
+* The save list above would leave .noise without data.
+save all
+noise v(xdut.op, xdut.on) vinp lin 1 $&f_read $&f_read
+setplot tran1
+let density = noise1.inoise_spectrum
+if density > 0
+  let density_nv = density*1e9
+  let noise_mv   = density*sqrt(f_noise)*1000
+else
+  echo "error: the devices make no noise in .noise"
+  quit 1
+end
+
 echo "dec_up = $&dec_up"
 echo "dec_down = $&dec_down"
 echo "held = $&held"
 echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
+echo "t_int_ns = $&t_int_ns"
+echo "density_nv = $&density_nv"
+echo "noise_mv = $&noise_mv"
 .endc
 
 .end
