@@ -4,14 +4,15 @@
 # ---------------------------------------------------------------
 """Model command bench, run by signoff once a corner.
 
-After the fits and the search on settled trials, the crystal runs at the
-model's best code from 0.7 of the threshold without the logic, which
-gives the envelope time constant and the level at which the behavioural
-detector reads the crystal's balance there. Three runs then go side by
-side in workers: the power-up with the logic through d_cosim and its real
-counts, a LOAD start from rest with the best code, and the agreement
-trials of model and transistors at one code. The LOAD run also shows
-whether the logic's bridges cost the crystal amplitude.
+After the fits and the search on settled trials, two runs hold the
+crystal at the model's best code side by side: from 0.7 of the threshold
+without the logic, which gives the envelope time constant, and a LOAD
+start from rest with the logic, which gives the level at which the
+behavioural detector reads the crystal's balance there with the logic's
+events in the run. The two settled levels show whether those events cost
+the crystal amplitude. The power-up with the logic through d_cosim and
+its real counts then runs beside the agreement trials of model and
+transistors at one code.
 """
 import os
 import sys
@@ -26,8 +27,8 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "")
 # ---------------------------------------------------------------
 # Run lengths
 # ---------------------------------------------------------------
-STARTUP_MS     = 7.5
-LOAD_MS        = 3.5
+STARTUP_MS     = 9.0
+LOAD_MS        = 3.0
 ENVELOPE_MS    = 1.5
 ENVELOPE_START = 0.7
 ENVELOPE_SKIP  = 20e-6
@@ -89,39 +90,46 @@ def main():
     print(f"trial_amp_mv = {chosen['gate'] * 1e3:.2f}")
     balance = fitted.balance_at(circuit, best, drive)
 
-    # envelope at the best code without the logic, and the detector's
-    # offsets on a steady sine
+    # the crystal at the best code, without the logic and after a LOAD
+    # start with it; the LOAD run's comparator takes its threshold from
+    # the detector's offset on a steady sine, which sets only when its
+    # kick ends
+    pk_offset, amp_offset = fitted.detector_offsets(a_th)
+    noise = fitted.COMPARATOR_NOISE.get(CORNER, max(fitted.COMPARATOR_NOISE.values()))
     kick = ENVELOPE_START * a_th * drive / chosen["gate"]
-    (t_env, a_env), (_, amp_offset) = spice.pool([
+    (t_env, a_env), loaded = spice.pool([
         ("envelope", lambda: fitted.envelope_run(circuit, best, kick, ENVELOPE_MS)),
-        ("detector", lambda: fitted.detector_offsets(a_th)),
+        ("load", lambda: fitted.startup_run(circuit, a_th - pk_offset, noise, LOAD_MS, load=True,
+                                            code_in=best, kind="load")),
     ])
     keep = t_env >= ENVELOPE_SKIP
     tau, settled = measure.envelope_time_constant(t_env[keep], a_env[keep])
     print(f"tau_env_us = {tau * 1e6:.1f}")
     print(f"tau_error_pct = {100 * (tau / TAU_IDEAL - 1):.2f}")
+    window = loaded["t"] >= loaded["t"][-1] - SETTLED_MS * 1e-3
+    with_logic = float(loaded["envelope"][window].mean())
+    print(f"note: at code {best} the detector reads the crystal at {settled * 1e3:.2f} mV without the logic and "
+          f"{with_logic * 1e3:.2f} mV over the last {SETTLED_MS} ms of the LOAD run with it")
+    print(f"bridge_cost_pct = {100 * (settled - with_logic) / settled:.3f}")
 
     # The comparator switches where the detector reads the crystal's
-    # balance at the best code, moved by the distance between that
-    # balance and the threshold in the trials. The crystal settles about
-    # 0.3 % under the trials' balance at the same code, and a threshold
-    # taken from a steady sine would put the search that much high.
-    threshold_v = a_th - (balance - settled)
-    noise = fitted.COMPARATOR_NOISE.get(CORNER, max(fitted.COMPARATOR_NOISE.values()))
-    print(f"note: trials balance at {balance * 1e3:.2f} mV at code {best}, where the detector reads the crystal "
-          f"at {settled * 1e3:.2f} mV; comparator at {threshold_v * 1e3:.2f} mV of the detector's reading, noise "
-          f"sigma {noise * 1e3:.2f} mV, clock {fitted.CLOCK_HZ / 1e6:.4f} MHz")
+    # balance at the best code in the LOAD run, moved by the distance
+    # between that balance and the threshold in the trials. The crystal
+    # settles about 0.3 % under the trials' balance at the same code, so a
+    # threshold taken from a steady sine would put the search about 1 LSB
+    # high, and the run without the logic settles 0.1 % under the LOAD run,
+    # as much as the last trial's margin.
+    threshold_v = a_th - (balance - with_logic)
+    print(f"note: trials balance at {balance * 1e3:.2f} mV at code {best}; comparator at {threshold_v * 1e3:.2f} mV "
+          f"of the detector's reading, noise sigma {noise * 1e3:.2f} mV, clock {fitted.CLOCK_HZ / 1e6:.4f} MHz")
 
-    # three runs side by side
+    # power-up beside the agreement trials
     agree_code = probe if probe is not None else best
     agree_drive = drive * AGREE_AIM / a_th
-    jobs = [
+    run, agreed = spice.pool([
         ("startup", lambda: fitted.startup_run(circuit, threshold_v, noise, STARTUP_MS)),
-        ("load", lambda: fitted.startup_run(circuit, threshold_v, noise, LOAD_MS, load=True,
-                                            code_in=best, kind="load")),
         ("agreement", lambda: agreement(circuit, agree_code, agree_drive)),
-    ]
-    run, loaded, agreed = spice.pool(jobs, workers=len(jobs))
+    ])
 
     # power-up, search and READY
     print(f"code = {run['code']}")
@@ -146,16 +154,6 @@ def main():
     else:
         print(f"load_t_ready_ms = {loaded['t_ready'] * 1e3:.4f}")
         print(f"load_amp_mv = {(loaded['amp'] + amp_offset) * 1e3:.2f}")
-
-    # the logic's cost: the LOAD run ends at the best code with the logic
-    # and its bridges attached, so it settles to the crystal's balance
-    # there unless the bridges' events damp the crystal
-    stop = loaded["t"][-1]
-    window = loaded["t"] >= stop - SETTLED_MS * 1e-3
-    with_logic = float(loaded["envelope"][window].mean())
-    print(f"note: at code {best} the detector reads the crystal at {settled * 1e3:.2f} mV without the logic and "
-          f"{with_logic * 1e3:.2f} mV over the last {SETTLED_MS} ms of the LOAD run with it")
-    print(f"bridge_cost_pct = {100 * (settled - with_logic) / settled:.3f}")
 
     # agreement with the transistors at one code, driven for AGREE_AIM at
     # the gate whatever the detector's threshold, so that a wrong

@@ -242,3 +242,111 @@ Three further cases were found by reading the plan and the specification.
      - The servo's phase margin at code 0 is lower than at the largest
        code.
      - Fixed, as FC-3.
+
+4 Review of the built specification
+===================================
+
+The whole specification was built and reviewed again, with held-out runs
+of its benches' numerics, and a second review read the plan's fixes before
+work began. Each finding is covered as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - A 1 MHz PULSE clock puts four breakpoints a microsecond into the
+       crystal runs, each a backward-Euler step that damps the crystal, and
+       at 5 ns this looked like a slow envelope mode. The model's search
+       landed 11.3 to 22.0 LSB above its best code.
+     - critical
+     - Every run that holds the crystal drives its clocks from a
+       behavioural source without breakpoints and uses trap at 1 ns (2 ns
+       lengthened the envelope time constant by 0.85 %, over the 0.5 %
+       allowed). The model's comparator reaches the logic without an analog
+       bridge, whose every edge would be a breakpoint.
+     - Row search_distance at every corner on the model; project rows
+       envelope_time_constant (within 10 % of 2 L_m/ESR) and bridge_cost
+       (the LOAD run with the logic against the crystal alone at the same
+       code, within 0.5 %) in the model bench. The top bench's crystal and
+       logic runs use the same clock source; make hunting has no clock.
+   * - BR-2
+     - The trial drive was calibrated with gear at 2 ns and used with trap
+       at 5 ns, so the trials sat at 419.6 mV in place of 415 mV.
+     - major
+     - The drive is calibrated by the trials' own method and step, by a
+       secant until the gate amplitude lies within 0.2 % of its aim, and
+       the model's comparator switches where its detector reads the
+       crystal's balance at the best code in a run with the logic.
+     - Project row trial_aim (trial amplitude at the best code within 1 %
+       of the threshold) in the short model bench, and trial_amp_mv
+       printed beside best_code in both model benches.
+   * - BR-3
+     - CI took 68 minutes idle, and with other simulations on the machine
+       the top and model benches ran past their time-outs.
+     - major
+     - Independent ngspice runs of the top and model benches go side by
+       side in workers, the model's start-up is the model bench and its
+       fits, trials and balance a short bench of their own, and the faults
+       aim at short benches.
+     - README's table of CPU minutes a bench and corner and the wall time
+       of the idle clean-clone CI run; each command bench prints its
+       ngspice CPU and wall time.
+   * - BR-4
+     - Core transistor source strap at the kit's current density.
+     - major
+     - Belongs to the drawing of the remaining cells, not built yet.
+     - Listed in signoff/pending (layout-straps).
+   * - BR-5
+     - Layout matching and isolation details of the ladder and mirror.
+     - minor
+     - Belongs to the drawing of the remaining cells, not built yet.
+     - Listed in signoff/pending (layout-matching).
+   * - BR-6
+     - A recovered "singular matrix" warning stopped the top bench at VREF
+       0.82 V with no figures.
+     - minor
+     - A run fails when ngspice exits non-zero, an analysis is aborted or
+       stops on its time step, a vector or model is missing, or a figure
+       has no value, and not on a recovered warning.
+     - The library's tests on a recorded log with a recovered warning
+       (tests/cases), and the VREF runs of REMXO corner crossings.
+   * - BR-7
+     - The datasheet gave IREF as 10 uA with no range, while at ss_cold the
+       search would need most of the ladder at 0.8 times IREF.
+     - major
+     - The datasheet states the IREF and VREF ranges over which the search
+       lands inside the ladder and every row holds.
+     - The IREF and VREF runs of the top bench recorded in REMXO corner
+       crossings (make reference-range).
+   * - S9-1
+     - A single early reading decides on the detector's sawtooth and the
+       comparator's noise, and a noiseless model clocked at 1 MHz would not
+       show it.
+     - major
+     - Trials decide on votes of 32 readings, which span the ripple, and
+       end early only on two consecutive votes beyond the threshold after
+       the floor count. The model's comparator carries noise sized from the
+       comparator bench's estimate, as seeded tones without breakpoints,
+       and the model's clock runs 0.3 % off 1 MHz.
+     - Row search_distance on that model; logic-bench cases with a single
+       stray reading and a single stray vote.
+   * - S9-2
+     - The CPU budget of the model's runs did not add up.
+     - major
+     - The start-up run ends 1 ms after READY's aim, the LOAD run starts
+       from the best code beside it, and the 1 ns step stays where 2 ns
+       did not agree within 0.5 %.
+     - README's CPU table from the idle clean-clone CI run.
+   * - S9-3
+     - Once the start-up run is a bench of its own, the detector fault would
+       rerun a long bench or move no model figure.
+     - minor
+     - The short model bench prints the model's balance amplitude at its
+       own best code, with a project row of 320 to 480 mV.
+     - Fault pkdet_divider_half fails row model_balance.

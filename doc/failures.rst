@@ -473,6 +473,32 @@ stays inside its limits (415.7 to 423.5 mV at the end of the start-up run,
 slow mode was seen on the model only, and has not yet been run on
 transistors at the length it needs.
 
+Cause found later. The slow mode was not in the circuit. ngspice takes a
+backward-Euler step at every breakpoint of a source, and each such step
+removes about (omega h)^2/2 of the crystal's amplitude. The bench clock was
+a 1 MHz PULSE source with four breakpoints a microsecond, and at the
+start-up run's 5 ns step the loss that these steps added switched with the
+breakpoint pattern, which looked like a slow envelope mode. The drive of the
+best-code trials was also calibrated with gear at 2 ns while the trials ran
+with trap at 5 ns, so they sat at 419.6 mV where 415 mV was meant. Run again
+on a working copy of revision 9a42cc3 with the clock as a behavioural source
+without breakpoints, trap at 1 ns and the landed counts, the model bench
+found codes 304, 565 and 167 against best codes of 304, 562 and 166 at tt,
+ss_cold and ff_hot (0.0, 2.16 and 1.00 LSB), with the envelope settling by
+256 to 260 us at the best code, close to 2 L_m/ESR. The remaining miss at
+ss_cold came from two causes that the numerics had hidden: the behavioural
+peak detector read the gate amplitude 1.3 mV low, so the model's comparator
+switched about 1 LSB above the transistors' threshold, and trials that end
+at their count keep bits wrongly when the envelope has not yet crossed.
+
+Fix. Every run that holds the crystal now drives its clocks from a
+behavioural source without breakpoints and runs trap at 1 ns, and every
+drive is calibrated with its trials' own method and step. The logic
+decides on votes of 32 readings and ends trials early where a longer wait
+cannot change the decision (section 1.44), its last trials settle longer
+(section 1.46), and the model's comparator switches where the detector
+reads the crystal's balance (section 1.45).
+
 1.42 Phase noise above the stretch limit
 ----------------------------------------
 
@@ -503,3 +529,55 @@ row instead of a miss, so it failed the fault check. The agreement trials
 are now driven for 420 mV at the gate whatever the threshold, and a trial
 pair that does not bracket the balance leaves out only the agreement
 figures.
+
+1.44 Early ends inside the detector's ripple
+--------------------------------------------
+
+The first logic with early ends ended a trial on two consecutive readings
+beyond the threshold after a floor of 20 cycles. The logic bench, with the
+detector's 2 mV ripple, 0.3 mV of comparator noise and a clock 0.3 % off
+1 MHz, put 39 % of 1000 replayed targets outside one LSB, the worst at
+11.5 LSB. With the floor at 200 cycles the model bench still kept bit 2 at
+ss_cold on two readings below while the settled amplitude of code 564 lay
+about 1 mV above the threshold, and ended at code 564 against a best code
+of 562 (1.16 LSB). The ripple is about a LSB deep and its phase walks only
+about 0.05 of a period a cycle against the clock, so neighbouring readings
+share its phase, and even a fully settled trial that decides on one reading
+is off by up to a LSB (14 % of the logic bench's targets outside one LSB
+with 3000-cycle counts). The logic now decides on votes of 32 readings,
+which span the ripple, and ends a trial early only on two consecutive votes
+beyond the threshold after a floor of 200 cycles.
+
+1.45 Model comparator threshold from a steady sine
+--------------------------------------------------
+
+The model's comparator first took its threshold from the behavioural
+detector's reading of a steady sine at the threshold amplitude (1.32 mV
+under it at 1 ns). The crystal, however, settles about 0.3 % under the
+balance of the sine-drive trials at the same code (412.33 mV read against a
+trials' balance of 414.81 mV at code 304 at tt, 411.96 against 414.45 mV at
+code 562 at ss_cold), so the search ended at code 563 against 562 at
+ss_cold (1.00 LSB), and 304 at tt only by chance. The comparator now
+switches where the detector reads the crystal's balance at the best code,
+moved by the distance between that balance and the threshold in the
+trials, so that the crystal run and the trials share one target.
+
+1.46 Last trials settled too short, and the threshold without the logic
+------------------------------------------------------------------------
+
+With the threshold of section 1.45 taken from the crystal run without the
+logic, the search at tt ended at code 300 against a best code of 304
+(-1.12 LSB). Code 304 was reset at bit 4 while its envelope lay 0.1 mV
+above the threshold, which the lower bits can make up, and the last trial,
+code 301 moving down from 302, was reset after 250 cycles with about a
+quarter of its code step still to settle, which nothing can make up. Rise
+and fall floors of 400 and 500 cycles alone left the same path and code 300,
+because the run without the logic settles about 0.1 % under a LOAD run with
+the logic at the same code (412.33 against 412.70 mV at tt), as much as the
+margins of those two trials. The comparator's threshold is now taken from
+the LOAD run, which holds the logic's events as the power-up does, and the
+model bench then found codes 304, 562 and 154 against best codes of 304,
+562 and 160 (0.00, 0.00 and -0.34 LSB), with READY at 7.00, 6.38 and
+6.51 ms (model bench at tt, ss_cold and ff_hot on the extracted cells, while
+the logic was changed). The longer floors were kept, because they leave the
+last trial a tenth of its step to settle where 250 cycles left a quarter.

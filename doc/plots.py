@@ -2,10 +2,12 @@
 # ---------------------------------------------------------------
 # plots.py  datasheet plots from a model bench run
 # ---------------------------------------------------------------
-"""Datasheet plots from the run folders of the model bench.
+"""Datasheet plots from the run folders of the two model benches.
 
 RUN is a sign-off spec folder, such as build/signoff/remxo/spec, which
-holds the model bench's run folder of each corner under model/. Every
+holds the run folder of each corner under model/ (the start-up run in its
+startup/ worker folder) and model_trials/ (ladder weights and the balance
+sweep). Every
 input is checked before anything is drawn, and a plot whose input is
 missing or garbled is not drawn: its error is printed and the script
 exits non-zero once the others are done.
@@ -93,14 +95,14 @@ def read_startup(folder):
 
 
 # ---------------------------------------------------------------
-# Ladder weights printed by the model bench
+# Ladder weights printed by the short model bench
 # ---------------------------------------------------------------
 def read_weights(run):
     """w1_ua to w10_ua of every corner whose model run folder exists under run."""
     names = [f"w{bit}_ua" for bit in range(1, BITS + 1)]
     weights = {}
     for corner in CORNERS:
-        log = run / "model" / corner / "command.log"
+        log = run / "model_trials" / corner / "command.log"
         if not log.parent.is_dir():
             continue
         if not log.is_file():
@@ -124,7 +126,7 @@ def read_weights(run):
             raise PlotError(f"{shown(log)}: no value for {', '.join(missing)}")
         weights[corner] = [values[name] for name in names]
     if not weights:
-        raise PlotError(f"{shown(run)}: no model run folder of {', '.join(CORNERS)}")
+        raise PlotError(f"{shown(run)}: no model_trials run folder of {', '.join(CORNERS)}")
     return weights
 
 
@@ -242,7 +244,7 @@ def draw_sweep(plt, codes, amplitudes, source, path):
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from a model bench run.")
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/remxo/spec",
-                        help="sign-off spec folder holding model/CORNER run folders")
+                        help="sign-off spec folder holding model/CORNER and model_trials/CORNER run folders")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/img", help="folder of the PNG files")
     arguments = parser.parse_args()
     run, out = arguments.run, arguments.out
@@ -251,8 +253,8 @@ def main():
         return 1
 
     # read every input first
-    model = run / "model" / STARTUP_CORNER
-    sweep_file = model / "balance_sweep.csv"
+    model = run / "model" / STARTUP_CORNER / "startup"
+    sweep_file = run / "model_trials" / STARTUP_CORNER / "balance_sweep.csv"
     plots = (
         ("startup_model_tt.png", lambda: (read_startup(model),), draw_startup),
         ("ladder_weights.png", lambda: (read_weights(run), run), draw_weights),
