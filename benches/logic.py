@@ -2,6 +2,15 @@
 # ---------------------------------------------------------------
 # logic.py  Icarus bench and reset test of remxo_ctrl
 # ---------------------------------------------------------------
+"""Runs the logic bench and the reset test and prints their figures.
+
+With --size the logic bench runs its two replays alone, over --targets
+targets, with the counts given as NAME=VALUE in place of the defaults of
+remxo_ctrl, for example:
+
+    python3 benches/logic.py --size --targets 256 EARLY_FLOOR=265 RISE_STEP=150
+"""
+import argparse
 import os
 import re
 import subprocess
@@ -10,12 +19,23 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / "remxo_ctrl.sv"]
+BENCH = ROOT / "benches" / "logic_tb.sv"
 
 # top module, bench source, figure that the bench must print
 RUNS = [
-    ("logic_tb",       ROOT / "benches" / "logic_tb.sv",       "failures"),
+    ("logic_tb",       BENCH,                                  "failures"),
     ("logic_reset_tb", ROOT / "benches" / "logic_reset_tb.sv", "x_outputs"),
 ]
+
+COUNTS = ("KICK_TIMEOUT", "EARLY_FLOOR", "RISE_FLOOR", "RISE_STEP",
+          "FALL_FLOOR", "FALL_STEP", "FINAL_SETTLE", "LOAD_SETTLE")
+
+# lines of the bench output that are shown
+SHOWN = ("FAIL", "typical start-up", "replay", "counts")
+
+
+class BenchError(Exception):
+    pass
 
 
 # ---------------------------------------------------------------
@@ -27,38 +47,100 @@ def run(command, log):
     return result
 
 
-def bench(top, source, figure, work):
+def simulate(top, sources, work, plusargs=()):
     image = work / f"{top}.vvp"
-    build = run(["iverilog", "-g2012", "-s", top, "-o", str(image), str(source)]
-                + [str(path) for path in RTL], work / f"{top}.build.log")
+    build = run(["iverilog", "-g2012", "-s", top, "-o", str(image)]
+                + [str(path) for path in sources], work / f"{top}.build.log")
     if build.returncode != 0:
         sys.stdout.write(build.stdout + build.stderr)
-        raise RuntimeError(f"{top}: iverilog failed")
+        raise BenchError(f"{top}: iverilog failed")
 
-    sim = run(["vvp", "-n", str(image)], work / f"{top}.log")
+    sim = run(["vvp", "-n", str(image)] + list(plusargs), work / f"{top}.log")
     lines = sim.stdout.splitlines()
     for line in lines:
-        if line.startswith(("FAIL", "typical start-up")):
+        if line.startswith(SHOWN):
             print(line)
     if sim.returncode != 0:
         sys.stdout.write(sim.stdout + sim.stderr)
-        raise RuntimeError(f"{top}: vvp exited with {sim.returncode}")
+        raise BenchError(f"{top}: vvp exited with {sim.returncode}")
+    return lines
 
-    # exactly one figure line, as the bench printed it
+
+def figure_line(top, lines, figure):
+    """The one 'figure = N' line, as the bench printed it."""
     pattern = re.compile(rf"^{figure} = \d+$")
     found = [line for line in lines if pattern.match(line)]
     if len(found) != 1:
-        raise RuntimeError(f"{top}: expected one '{figure} = N' line, found {len(found)}")
-    print(found[0])
+        raise BenchError(f"{top}: expected one '{figure} = N' line, found {len(found)}")
+    return found[0]
 
 
+# ---------------------------------------------------------------
+# Sizing of the counts
+# ---------------------------------------------------------------
+def parse_counts(items):
+    counts = {}
+    for item in items:
+        name, _, value = item.partition("=")
+        if name not in COUNTS or not value.isdigit():
+            raise BenchError(f"'{item}' is not NAME=VALUE with NAME one of {', '.join(COUNTS)}")
+        counts[name] = int(value)
+    return counts
+
+
+def size(counts, targets, work):
+    """The two replays alone, with the counts set by defparam."""
+    override = work / "counts.sv"
+    lines = ["module counts;"]
+    lines += [f"  defparam logic_tb.dut.{name} = {value};" for name, value in counts.items()]
+    lines += ["endmodule", ""]
+    override.write_text("\n".join(lines))
+    sources = [BENCH, override] + RTL
+    image = work / "logic_tb_sizing.vvp"
+    build = run(["iverilog", "-g2012", "-s", "logic_tb", "-s", "counts", "-o", str(image)]
+                + [str(path) for path in sources], work / "logic_tb_sizing.build.log")
+    if build.returncode != 0:
+        sys.stdout.write(build.stdout + build.stderr)
+        raise BenchError("sizing: iverilog failed")
+    sim = run(["vvp", "-n", str(image), "+sizing", f"+targets={targets}"], work / "logic_tb_sizing.log")
+    lines = sim.stdout.splitlines()
+    for line in lines:
+        if line.startswith(SHOWN):
+            print(line)
+    if sim.returncode != 0:
+        sys.stdout.write(sim.stdout + sim.stderr)
+        raise BenchError(f"sizing: vvp exited with {sim.returncode}")
+    replays = [line for line in lines if line.startswith("replay")]
+    if len(replays) != 4:
+        raise BenchError(f"sizing: expected four replay lines, found {len(replays)}")
+
+
+# ---------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------
 def main():
+    parser = argparse.ArgumentParser(description="logic bench and reset test of remxo_ctrl")
+    parser.add_argument("--size", action="store_true", help="run the two replays alone")
+    parser.add_argument("--targets", type=int, default=256, help="targets of each replay with --size")
+    parser.add_argument("counts", nargs="*", help="NAME=VALUE counts with --size")
+    args = parser.parse_args()
+
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
-    work.mkdir(parents=True, exist_ok=True)
     try:
+        if args.size:
+            counts = parse_counts(args.counts)
+            tag = "_".join(f"{name.lower()}{value}" for name, value in counts.items()) or "defaults"
+            work = work / "sizing" / tag
+            work.mkdir(parents=True, exist_ok=True)
+            size(counts, args.targets, work)
+            return 0
+        if args.counts:
+            raise BenchError("counts are taken only with --size")
+        work.mkdir(parents=True, exist_ok=True)
         for top, source, figure in RUNS:
-            bench(top, source, figure, work)
-    except (RuntimeError, OSError) as error:
+            lines = simulate(top, [source] + RTL, work)
+            print(figure_line(top, lines, figure))
+    except (BenchError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     return 0

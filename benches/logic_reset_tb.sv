@@ -115,7 +115,7 @@ module logic_reset_tb;
     en   = 1'b0;
     repeat (4) @(posedge clk);
     en = 1'b1;
-    repeat (3 * dut.SETTLE_FLOOR) @(posedge clk);
+    repeat (3 * dut.FALL_FLOOR) @(posedge clk);
     #(PeriodNs * 0.7);
     rst_n = 1'b0;
     #1;
@@ -138,7 +138,8 @@ module logic_reset_tb;
   // Every wait above ends within two starts; this bound stops a run that
   // hangs, without an x_outputs line
   initial begin
-    repeat (4 * (dut.KICK_TIMEOUT + 10 * dut.SETTLE_FLOOR + 45 * dut.SETTLE_STEP + dut.FINAL_SETTLE)) @(posedge clk);
+    repeat (4 * (dut.KICK_TIMEOUT + 10 * (dut.RISE_FLOOR + dut.FALL_FLOOR) + 45 * (dut.RISE_STEP + dut.FALL_STEP)
+                 + dut.FINAL_SETTLE + dut.LOAD_SETTLE)) @(posedge clk);
     $display("reset test stopped: READY never rose");
     $fatal(1);
   end

@@ -8,14 +8,20 @@ module logic_tb;
   // ---------------------------------------------------------------
   // Oscillator and detector model
   // ---------------------------------------------------------------
-  localparam real PeriodNs    = 1000.0;  // 1 MHz logic clock
-  localparam real TauEnvUs    = 250.0;   // 2 L_m / ESR, 9.9 mH and 80 ohm
+  localparam real PeriodNs    = 1003.0;  // CLK 0.3 % slow against a sixteenth of the crystal
+  localparam real CrystalMhz  = 16.0;    // detector ripple frequency
+  localparam real TauEnvUs    = 265.0;   // model at tt, 1 ns trap, clock without breakpoints
   localparam real ThresholdMv = 400.0;   // detector threshold at the gate
   localparam real INomUa      = 60.0;    // nominal mirror at XO
   localparam real MirrorK     = 4.0;     // ladder current to XO
   localparam real CritRatio   = 6.0;     // target over critical current, A/nUT about 12 at 400 mV
   localparam real AmpMaxMv    = 800.0;   // the gate swing clips near the supply
-  localparam real ChatterMv   = 0.3;     // comparator reads at random this close to the threshold
+  localparam real RippleMv    = 2.0;     // peak detector droop between crystal peaks
+  localparam real NoiseMv     = 0.3;     // comparator noise, one sigma
+
+  // A search on the ripple and noise can only be as good as the
+  // reading, so it is judged against every threshold inside this band.
+  localparam real BandMv      = RippleMv / 2.0 + 3.0 * NoiseMv;
 
   // Ladder weights into PSUM, LSB first, ladder bench at tt on the extracted ladder
   real weight_ua [10] = '{0.1440, 0.2320, 0.4017, 0.7133, 1.2765,
@@ -49,21 +55,35 @@ module logic_tb;
   // ---------------------------------------------------------------
   // Bench state
   // ---------------------------------------------------------------
-  int     failures     = 0;
-  int     cases        = 0;
-  int     edges        = 0;
-  int     chatter_hits = 0;
-  int     seed         = 20261221;
+  int     failures      = 0;
+  int     cases         = 0;
+  int     edges         = 0;
+  int     ripple_flips  = 0;
+  int     seed          = 20261221;
   real    alpha;
-  real    amp_mv       = 0.0;
-  real    target_ua    = 150.0;
-  bit     crystal      = 1'b1;
-  bit     chatter      = 1'b0;
-  bit     last_cmp     = 1'b0;
-  bit     seen_above   = 1'b0;
-  real    released_at  = 0.0;
-  real    ready_at     = 0.0;
-  string  label        = "";
+  real    amp_mv        = 0.0;
+  real    target_ua     = 150.0;
+  bit     crystal       = 1'b1;
+  bit     detector      = 1'b0;
+  int     flips         = 0;
+  bit     last_cmp      = 1'b0;
+  bit     seen_above    = 1'b0;
+  real    released_at   = 0.0;
+  real    kick_left_at  = 0.0;
+  real    ready_at      = 0.0;
+  string  label         = "";
+
+  // planted readings: stray_length readings from stray_reading on of
+  // the trial of bit stray_bit read the other way
+  int     stray_bit     = -1;
+  int     stray_reading = 0;
+  int     stray_length  = 0;
+  bit     stray_planted = 1'b0;
+
+  // the last search, trial by trial, bit index from 0 at the LSB
+  int     trial_cycles [10];
+  bit     trial_early  [10];
+  bit     trial_rising [10];
 
   task automatic fail(input string what);
     failures++;
@@ -89,11 +109,17 @@ module logic_tb;
     return (level > AmpMaxMv) ? AmpMaxMv : level;
   endfunction
 
-  function automatic logic [9:0] best_code();
+  // core current whose balance lies offset_mv above the threshold
+  function automatic real target_at(input real offset_mv);
+    return target_ua * ((2.0 * CritRatio - 0.5) * (1.0 + offset_mv / ThresholdMv) + 0.5)
+           / (2.0 * CritRatio);
+  endfunction
+
+  function automatic logic [9:0] best_code(input real target);
     logic [9:0] value = '0;
     for (int b = 9; b >= 0; b--) begin
       value[b] = 1'b1;
-      if (current_ua(value) > target_ua) value[b] = 1'b0;
+      if (current_ua(value) > target) value[b] = 1'b0;
     end
     return value;
   endfunction
@@ -104,13 +130,26 @@ module logic_tb;
   // The comparator decides on the amplitude at the rising edge and its
   // latch settles in the high phase. The envelope then integrates one
   // cycle at the code that the logic held through the cycle just ended.
+  // With the detector model on, the held peak droops by RippleMv over
+  // each crystal period, centred on the amplitude, and the comparator
+  // adds fixed-seed gaussian noise.
   always @(posedge clk) begin
-    bit decision;
+    bit  decision;
+    real phase;
     edges++;
     decision = amp_mv > ThresholdMv;
-    if (chatter && (amp_mv - ThresholdMv < ChatterMv) && (ThresholdMv - amp_mv < ChatterMv)) begin
-      decision = $random(seed) & 1;
-      chatter_hits++;
+    if (detector) begin
+      phase    = $realtime * CrystalMhz / 1000.0;
+      phase    = phase - $floor(phase);
+      if ((amp_mv + RippleMv * (0.5 - phase) + NoiseMv * $dist_normal(seed, 0, 1000) / 1000.0
+           > ThresholdMv) != decision) begin
+        decision = !decision;
+        ripple_flips++;
+      end
+    end
+    if (flips > 0) begin
+      decision = !decision;
+      flips--;
     end
     if (!en) decision = 1'b0;
     amp_mv = amp_mv + (balance_mv(code) - amp_mv) * alpha;
@@ -131,8 +170,9 @@ module logic_tb;
   // Expected sequence
   // ---------------------------------------------------------------
   // bit_index counts from 0 at the LSB
-  function automatic int settle_cycles(input int bit_index);
-    return dut.SETTLE_FLOOR + bit_index * dut.SETTLE_STEP;
+  function automatic int settle_cycles(input int bit_index, input bit rising);
+    if (rising) return dut.RISE_FLOOR + bit_index * dut.RISE_STEP;
+    return dut.FALL_FLOOR + bit_index * dut.FALL_STEP;
   endfunction
 
   task automatic next_edge();
@@ -176,7 +216,8 @@ module logic_tb;
         return;
       end
       if (reading) begin
-        left = 1'b1;
+        left         = 1'b1;
+        kick_left_at = $realtime;
         if (load_mode && code !== loaded) fail($sformatf("loaded %0d, CODE_IN at kick entry %0d", code, loaded));
         if (!load_mode && code !== 10'h200) fail($sformatf("first trial %0d, not 512", code));
       end
@@ -185,33 +226,58 @@ module logic_tb;
     else if (must_leave && !left) fail($sformatf("kick never read above in %0d cycles", limit));
   endtask
 
-  // Each trial holds for its settle count, then drops its bit on a
-  // reading above and sets the next bit.
+  // Reference of the search, cycle by cycle. The first trial and every
+  // trial after a reset bit move the envelope down, and every trial
+  // after a kept bit moves it up. A trial ends at its count, or earlier
+  // on the second of two readings in a row beyond the threshold in its
+  // own direction once EARLY_FLOOR cycles have passed. Either way the
+  // bit is reset on a last reading above.
   task automatic expect_search(output logic [9:0] final_code);
     logic [9:0] expected = 10'h200;
+    bit         rising   = 1'b0;
     bit         reading;
+    bit         beyond;
+    bit         beyond_before;
+    bit         early;
+    int         last;
+    int         n;
     for (int b = 9; b >= 0; b--) begin
-      for (int n = 1; n < settle_cycles(b); n++) begin
-        next_edge();
-        if (code !== expected || ready !== 1'b0) begin
-          fail($sformatf("bit %0d trial changed to %0d after %0d of %0d cycles", b + 1, code, n, settle_cycles(b)));
+      last          = settle_cycles(b, rising);
+      beyond_before = 1'b0;
+      n             = 0;
+      early         = 1'b0;
+      while (n < last && !early) begin
+        if (b == stray_bit && n == stray_reading - 2) begin
+          flips         = stray_length;
+          stray_planted = 1'b1;
+        end
+        @(posedge clk);
+        reading = last_cmp;
+        #1;
+        n++;
+        beyond = (reading == rising);
+        early  = (n > dut.EARLY_FLOOR) && beyond && beyond_before;
+        beyond_before = beyond;
+        if (n < last && !early && (code !== expected || ready !== 1'b0)) begin
+          fail($sformatf("bit %0d trial changed to %0d after %0d of %0d cycles", b + 1, code, n, last));
           final_code = code;
           return;
         end
       end
-      @(posedge clk);
-      reading = last_cmp;
-      #1;
+      trial_cycles[b] = n;
+      trial_early[b]  = early && n < last;
+      trial_rising[b] = rising;
       if (reading) expected[b] = 1'b0;
       if (b > 0) expected[b-1] = 1'b1;
-      if (code !== expected) begin
-        fail($sformatf("bit %0d decided %0d, expected %0d", b + 1, code, expected));
+      if (code !== expected || ready !== 1'b0) begin
+        fail($sformatf("bit %0d decided %0d after %0d cycles, expected %0d", b + 1, code, n, expected));
         final_code = code;
         return;
       end
+      rising = !reading;
     end
     final_code = expected;
-    for (int n = 1; n <= dut.FINAL_SETTLE; n++) begin
+    for (n = 1; n <= dut.FINAL_SETTLE; n++) begin
       next_edge();
       if (code !== final_code) begin
         fail("code moved in the final settle");
@@ -227,18 +293,18 @@ module logic_tb;
   endtask
 
   task automatic expect_loaded(input logic [9:0] loaded);
-    for (int n = 1; n <= settle_cycles(9); n++) begin
+    for (int n = 1; n <= dut.LOAD_SETTLE; n++) begin
       next_edge();
       if (code !== loaded) begin
         fail("loaded code moved");
         return;
       end
-      if (n < settle_cycles(9) && ready !== 1'b0) begin
-        fail($sformatf("READY after %0d of %0d MSB settle cycles", n, settle_cycles(9)));
+      if (n < dut.LOAD_SETTLE && ready !== 1'b0) begin
+        fail($sformatf("READY after %0d of %0d load settle cycles", n, dut.LOAD_SETTLE));
         return;
       end
     end
-    if (ready !== 1'b1) fail("no READY after the MSB settle count");
+    if (ready !== 1'b1) fail("no READY after the load settle count");
     ready_at = $realtime;
   endtask
 
@@ -252,14 +318,31 @@ module logic_tb;
     end
   endtask
 
+  // Distance of a code's current from the best code's, in LSB
+  function automatic real distance_lsb(input logic [9:0] value);
+    return (current_ua(value) - current_ua(best_code(target_ua))) / (MirrorK * weight_ua[0]);
+  endfunction
+
+  function automatic bit near_best(input logic [9:0] value);
+    real error = distance_lsb(value);
+    return error <= 1.0 + 1.0e-6 && error >= -1.0 - 1.0e-6;
+  endfunction
+
+  // within one LSB of the best code of some threshold inside the band
+  function automatic bit inside_band(input logic [9:0] value);
+    real lsb  = MirrorK * weight_ua[0];
+    real low  = current_ua(best_code(target_at(-BandMv))) - lsb;
+    real high = current_ua(best_code(target_at(BandMv))) + lsb;
+    return current_ua(value) >= low - 1.0e-6 && current_ua(value) <= high + 1.0e-6;
+  endfunction
+
   // A searched code whose current lies more than one LSB from the best
   // code's is a failure. It is judged after READY, and expect_start then
   // checks that the code holds.
   task automatic expect_near_best(input logic [9:0] value);
-    logic [9:0] best  = best_code();
-    real        error = (current_ua(value) - current_ua(best)) / (MirrorK * weight_ua[0]);
-    if (error > 1.0 + 1.0e-6 || error < -1.0 - 1.0e-6)
-      fail($sformatf("code %0d, best %0d, %0.2f LSB off at target %0.2f uA", value, best, error, target_ua));
+    if (!near_best(value))
+      fail($sformatf("code %0d, best %0d, %0.2f LSB off at target %0.2f uA",
+                     value, best_code(target_ua), distance_lsb(value), target_ua));
   endtask
 
   // One start from the kick to READY, checked cycle by cycle.
@@ -290,7 +373,8 @@ module logic_tb;
     label     = name;
     target_ua = target;
     crystal   = with_crystal;
-    chatter   = 1'b0;
+    detector  = 1'b0;
+    stray_bit = -1;
   endtask
 
   // Resets the logic with the crystal at rest and releases RST_N a
@@ -316,14 +400,98 @@ module logic_tb;
     return low + step * (index + 0.5 + 0.4 * $sin(index * 2.399));
   endfunction
 
+  // Searches over the code range. Without the detector model every code
+  // must lie within one LSB of the best code; with it, inside the band.
+  // Both share figures are printed, with the time from RST_N release to
+  // READY and the kick's share of it.
+  task automatic replay(input int targets, input bit with_detector, input bit quiet);
+    logic [9:0] result;
+    int         outside_lsb  = 0;
+    int         outside_band = 0;
+    int         broken       = 0;
+    int         failures_before;
+    real        start_up;
+    real        longest      = 0.0;
+    real        total        = 0.0;
+    real        longest_kick = 0.0;
+    real        worst_error  = 0.0;
+    string      name         = with_detector ? "ripple and noise" : "ideal comparator";
+    ripple_flips = 0;
+    for (int index = 0; index < targets; index++) begin
+      begin_case($sformatf("%s %0d", name, index), search_target(index, targets), 1'b1);
+      detector = with_detector;
+      reset_at_rest(1'b0, 10'd0);
+      failures_before = failures;
+      expect_start(1'b1, 1'b0, 10'd0, result);
+      if (failures != failures_before) begin
+        broken++;
+        continue;
+      end
+      if (!near_best(result)) begin
+        outside_lsb++;
+        if (!with_detector && !quiet) expect_near_best(result);
+      end
+      if (!inside_band(result)) begin
+        outside_band++;
+        if (with_detector && !quiet)
+          fail($sformatf("code %0d, best %0d, %0.2f LSB off and outside the band at target %0.2f uA",
+                         result, best_code(target_ua), distance_lsb(result), target_ua));
+      end
+      if ($abs(distance_lsb(result)) > $abs(worst_error)) worst_error = distance_lsb(result);
+      start_up = ready_at - released_at;
+      total   += start_up;
+      if (start_up > longest) longest = start_up;
+      if (kick_left_at - released_at > longest_kick) longest_kick = kick_left_at - released_at;
+    end
+    label = name;
+    if (with_detector && ripple_flips == 0) fail("ripple and noise never changed a reading");
+    $display("replay, %s: %0d targets, %0d failed a cycle check, %0d outside one LSB (%0.2f %%), %0d outside the band, worst %0.2f LSB",
+             name, targets, broken, outside_lsb, 100.0 * outside_lsb / targets, outside_band, worst_error);
+    if (broken < targets)
+      $display("replay, %s: READY worst %0.3f ms, mean %0.3f ms, kick worst %0.3f ms",
+               name, longest / 1.0e6, total / (targets - broken) / 1.0e6, longest_kick / 1.0e6);
+  endtask
+
+  // One search from rest, with readings planted in a trial when
+  // bit_index is 0 or more. Returns the final code and leaves the trial
+  // record of the search. A planted early end keeps a bit wrongly, so
+  // the code is judged only when `judge` is set.
+  task automatic planted_search(input string name, input logic [9:0] best, input int bit_index,
+                                input int reading, input int length, input bit judge,
+                                output logic [9:0] result);
+    begin_case(name, 0.5 * (current_ua(best) + current_ua(best + 10'd1)), 1'b1);
+    stray_bit     = bit_index;
+    stray_reading = reading;
+    stray_length  = length;
+    stray_planted = 1'b0;
+    reset_at_rest(1'b0, 10'd0);
+    expect_start(1'b1, 1'b0, 10'd0, result);
+    if (judge) expect_near_best(result);
+    if (bit_index >= 0 && !stray_planted) fail("the readings were not planted");
+    stray_bit = -1;
+  endtask
+
+  task automatic expect_trial(input int bit_index, input bit rising, input bit early,
+                              input int cycles, input logic [9:0] result, input bit kept);
+    string what = $sformatf("bit %0d trial", bit_index + 1);
+    if (trial_rising[bit_index] != rising)
+      fail($sformatf("%s moved %s, expected %s", what, trial_rising[bit_index] ? "up" : "down",
+                     rising ? "up" : "down"));
+    if (trial_early[bit_index] != early)
+      fail($sformatf("%s ended %s after %0d cycles", what, trial_early[bit_index] ? "early" : "at its count",
+                     trial_cycles[bit_index]));
+    if (cycles > 0 && trial_cycles[bit_index] != cycles)
+      fail($sformatf("%s lasted %0d cycles, expected %0d", what, trial_cycles[bit_index], cycles));
+    if (result[bit_index] != kept)
+      fail($sformatf("%s %s the bit", what, result[bit_index] ? "kept" : "reset"));
+  endtask
+
   // ---------------------------------------------------------------
   // Cases
   // ---------------------------------------------------------------
-  // The whole run is about 0.92 million clock cycles with 64 searches.
   initial begin
     logic [9:0] result;
     int         targets;
-    real        longest;
     logic [9:0] stored;
     bit         load_value;
     real        offset;
@@ -331,40 +499,103 @@ module logic_tb;
     bit         entered;
     bit         left;
     bit         restarted;
+    int         early_edge;
+    int         floor;
+    int         longest_start;
 
-    alpha        = 1.0 - $exp(-PeriodNs / 1000.0 / TauEnvUs);
-    targets      = 64;
-    longest      = 0.0;
+    alpha   = 1.0 - $exp(-PeriodNs / 1000.0 / TauEnvUs);
+    targets = 64;
     void'($value$plusargs("targets=%d", targets));
 
     // Every wait above is bounded, and this bound catches a bench that
     // still runs away: it ends without a failures line.
+    longest_start = 4 * dut.KICK_TIMEOUT + 10 * (dut.RISE_FLOOR + dut.FALL_FLOOR)
+                  + 45 * (dut.RISE_STEP + dut.FALL_STEP) + dut.FINAL_SETTLE + dut.LOAD_SETTLE;
     fork
       begin
-        repeat ((targets + 60) * 15000) @(posedge clk);
-        $display("logic bench stopped after %0d cycles", (targets + 60) * 15000);
+        repeat ((2 * targets + 80) * longest_start) @(posedge clk);
+        $display("logic bench stopped after %0d cycles", (2 * targets + 80) * longest_start);
         $fatal(1);
       end
     join_none
+
+    // Sizing: the two replays alone, their figures without a FAIL line
+    // for each target
+    if ($test$plusargs("sizing")) begin
+      $display("counts: EARLY_FLOOR %0d, RISE_FLOOR %0d, RISE_STEP %0d, FALL_FLOOR %0d, FALL_STEP %0d, FINAL_SETTLE %0d",
+               dut.EARLY_FLOOR, dut.RISE_FLOOR, dut.RISE_STEP, dut.FALL_FLOOR, dut.FALL_STEP, dut.FINAL_SETTLE);
+      replay(targets, 1'b0, 1'b1);
+      replay(targets, 1'b1, 1'b1);
+      $display("failures = %0d", failures);
+      $finish;
+    end
 
     // Typical start, target between codes 358 and 359 as at tt
     target_typical = 0.5 * (current_ua(10'd358) + current_ua(10'd359));
     begin_case("typical", target_typical, 1'b1);
     reset_at_rest(1'b0, 10'd0);
+    ready_at = 0.0;
     expect_start(1'b1, 1'b0, 10'd0, result);
     expect_near_best(result);
-    $display("typical start-up %0.3f ms from RST_N release to READY, code %0d, best code %0d",
-             (ready_at - released_at) / 1.0e6, result, best_code());
+    if (ready_at > released_at)
+      $display("typical start-up %0.3f ms from RST_N release to READY, code %0d, best code %0d",
+               (ready_at - released_at) / 1.0e6, result, best_code(target_ua));
 
-    // Searches over the code range
-    for (int index = 0; index < targets; index++) begin
-      begin_case($sformatf("search %0d", index), search_target(index, targets), 1'b1);
+    // Searches over the code range, without and with the detector model
+    replay(targets, 1'b0, 1'b0);
+    replay(targets, 1'b1, 1'b0);
+
+    // Early ends. Bit 9 is kept at code 600 and the bit 8 trial's step
+    // takes the envelope up through the threshold, so it ends early with
+    // the bit reset. At code 400 bit 9 is reset at its count, the
+    // envelope still rising, and the bit 8 trial takes it down through
+    // the threshold, so it ends early with the bit kept. At code 900 the
+    // bit 8 trial moves up but stays below, so it ends at its count with
+    // the bit kept.
+    planted_search("crossing up after a kept bit", 10'd600, -1, 0, 0, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b1, 0, result, 1'b1);
+    expect_trial(8, 1'b1, 1'b1, 0, result, 1'b0);
+    early_edge = trial_cycles[9] + trial_cycles[8];
+    planted_search("crossing down after a reset bit", 10'd400, -1, 0, 0, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b0, settle_cycles(9, 1'b0), result, 1'b0);
+    expect_trial(8, 1'b0, 1'b1, 0, result, 1'b1);
+    planted_search("no crossing before the count", 10'd900, -1, 0, 0, 1'b1, result);
+    expect_trial(8, 1'b1, 1'b0, settle_cycles(8, 1'b1), result, 1'b1);
+
+    // Planted readings in the bit 9 trial at code 400, which reads
+    // above throughout: one stray below, two in a row that end inside
+    // the floor, and two in a row just after it, which end the trial
+    floor = dut.EARLY_FLOOR;
+    planted_search("single stray reading", 10'd400, 9, floor + 5, 1, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b0, settle_cycles(9, 1'b0), result, 1'b0);
+    planted_search("two strays inside the floor", 10'd400, 9, floor - 1, 2, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b0, settle_cycles(9, 1'b0), result, 1'b0);
+    planted_search("two strays after the floor", 10'd400, 9, floor, 2, 1'b0, result);
+    expect_trial(9, 1'b0, 1'b1, floor + 1, result, 1'b1);
+
+    // EN low as the bit 8 trial at code 600 ends early: the logic
+    // returns to reset one edge before, on, one edge after and two edges
+    // after the edge of the early end, taken from the first search above
+    for (int pass = 0; pass < 4; pass++) begin
+      begin_case($sformatf("enable low in an early end %0d", pass), 0.5 * (current_ua(10'd600) + current_ua(10'd601)), 1'b1);
       reset_at_rest(1'b0, 10'd0);
+      expect_kick_entry(1'b1, entered);
+      expect_kick(4 * dut.KICK_TIMEOUT, 1'b1, 1'b0, 10'd0, left);
+      // EN falling before edge k is seen by the state machine on edge k + 2
+      repeat (early_edge - 4 + pass) @(posedge clk);
+      #(PeriodNs * (0.2 + 0.2 * pass));
+      en = 1'b0;
+      for (int n = 1; n <= 3; n++) next_edge();
+      if (ready !== 1'b0 || code !== 10'd0) fail($sformatf("EN low left code %0d, READY %b", code, ready));
+      if (dut.rising !== 1'b0 || dut.beyond_last !== 1'b0 || dut.count !== '0)
+        fail("EN low left the trial direction or count set");
+      repeat (5) @(posedge clk);
+      #(PeriodNs * 0.3);
+      en = 1'b1;
       expect_start(1'b1, 1'b0, 10'd0, result);
       expect_near_best(result);
-      if (ready_at - released_at > longest) longest = ready_at - released_at;
+      expect_trial(8, 1'b1, 1'b1, 0, result, 1'b0);
     end
-    $display("searches %0d, longest start-up %0.3f ms", targets, longest / 1.0e6);
 
     // LOAD, with CODE_IN and LOAD changed once the kick has started
     for (int index = 0; index < 10; index++) begin
@@ -438,7 +669,7 @@ module logic_tb;
     reset_at_rest(1'b0, 10'd0);
     expect_kick_entry(1'b1, entered);
     expect_kick(4 * dut.KICK_TIMEOUT, 1'b1, 1'b0, 10'd0, left);
-    repeat (settle_cycles(9) + settle_cycles(8) + 50) @(posedge clk);
+    repeat (settle_cycles(9, 1'b0) + settle_cycles(8, 1'b0) + 50) @(posedge clk);
     #(PeriodNs * 0.7);
     en = 1'b0;
     for (int n = 1; n <= 3; n++) next_edge();
@@ -481,7 +712,7 @@ module logic_tb;
       reset_at_rest(1'b0, 10'd0);
       expect_kick_entry(1'b1, entered);
       expect_kick(4 * dut.KICK_TIMEOUT, 1'b1, 1'b0, 10'd0, left);
-      repeat (settle_cycles(9) + 400 * pass + 33) @(posedge clk);
+      repeat (settle_cycles(9, 1'b0) + 400 * pass + 33) @(posedge clk);
       #(PeriodNs * (0.1 + 0.3 * pass));
       rst_n = 1'b0;
       #1;
@@ -512,20 +743,6 @@ module logic_tb;
         expect_near_best(result);
       end
     end
-
-    // A comparator that chatters near the threshold
-    chatter_hits = 0;
-    for (int index = 0; index < 12; index++) begin
-      begin_case($sformatf("chatter %0d", index), search_target(index, 12), 1'b1);
-      chatter = 1'b1;
-      reset_at_rest(1'b0, 10'd0);
-      expect_start(1'b1, 1'b0, 10'd0, result);
-      expect_near_best(result);
-    end
-    chatter = 1'b0;
-    label = "chatter";
-    if (chatter_hits == 0) fail("the comparator never read inside the chatter band");
-    $display("chatter readings %0d", chatter_hits);
 
     $display("cases %0d, clock cycles %0d", cases, edges);
     $display("failures = %0d", failures);

@@ -3,14 +3,17 @@
 // ---------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// Counts are in cycles of the 1 MHz clock and follow the envelope time
-// constant tau_env = 2 L_m / ESR = 0.25 ms. Rescale the three settle
-// counts together when the model measures a different tau_env.
+// Counts are in cycles of the 1 MHz clock. An up-moving trial follows a
+// kept bit, a down-moving one follows a reset bit or the kick.
 module remxo_ctrl #(
-    parameter int KICK_TIMEOUT = 3000,  // twice the 1.5 ms kick budget, so a slow start is not cut short
-    parameter int SETTLE_FLOOR = 250,   // tau_env, the longest floor that keeps start-up 1 ms inside 12 ms
-    parameter int SETTLE_STEP  = 143,   // tau_env ln(1.77), so an error left by bit k decays to bit k-1's weight
-    parameter int FINAL_SETTLE = 500    // 2 tau_env, the last trial's step settled to 14 % before ready
+    parameter int KICK_TIMEOUT = 3000,  // kick before it restarts
+    parameter int EARLY_FLOOR  = 200,   // no early end before this
+    parameter int RISE_FLOOR   = 300,   // up-moving trial at the LSB
+    parameter int RISE_STEP    = 175,   // up-moving, added per bit
+    parameter int FALL_FLOOR   = 250,   // down-moving trial at the LSB
+    parameter int FALL_STEP    = 60,    // down-moving, added per bit
+    parameter int FINAL_SETTLE = 500,   // after the LSB trial
+    parameter int LOAD_SETTLE  = 1537   // loaded code before READY
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,11 +28,16 @@ module remxo_ctrl #(
   // ---------------------------------------------------------------
   // Counter width
   // ---------------------------------------------------------------
-  localparam int MsbSettle  = SETTLE_FLOOR + 9 * SETTLE_STEP;
-  localparam int CountLimit = (KICK_TIMEOUT > MsbSettle)
-                              ? ((KICK_TIMEOUT > FINAL_SETTLE) ? KICK_TIMEOUT : FINAL_SETTLE)
-                              : ((MsbSettle > FINAL_SETTLE) ? MsbSettle : FINAL_SETTLE);
-  localparam int CountBits  = $clog2(CountLimit + 1);
+  function automatic int larger(input int first, input int second);
+    return (first > second) ? first : second;
+  endfunction
+
+  localparam int RiseLongest = RISE_FLOOR + 9 * RISE_STEP;
+  localparam int FallLongest = FALL_FLOOR + 9 * FALL_STEP;
+  localparam int CountLimit  = larger(larger(larger(KICK_TIMEOUT, EARLY_FLOOR),
+                                             larger(RiseLongest, FallLongest)),
+                                      larger(FINAL_SETTLE, LOAD_SETTLE));
+  localparam int CountBits   = $clog2(CountLimit + 1);
 
   typedef enum logic [2:0] {
     IDLE,
@@ -43,6 +51,8 @@ module remxo_ctrl #(
   state_t               state;
   logic [CountBits-1:0] count;
   logic [3:0]           bit_index;
+  logic                 rising;
+  logic                 beyond_last;
   logic                 load_mode;
   logic [9:0]           code_load;
 
@@ -85,17 +95,31 @@ module remxo_ctrl #(
   end
 
   // ---------------------------------------------------------------
-  // Settle counts
+  // Trial counts and early end
   // ---------------------------------------------------------------
+  // One reading beyond the threshold can be ripple or noise, so an
+  // early end takes two in a row, both after the floor count. The floor
+  // is long because the detector's ripple walks slowly against CLK, and
+  // two readings in a row can both lie on it while the amplitude is
+  // still close to the threshold.
+  logic [CountBits-1:0] rise_last;
+  logic [CountBits-1:0] fall_last;
   logic [CountBits-1:0] trial_last;
   logic [CountBits-1:0] kick_last;
   logic [CountBits-1:0] final_last;
-  logic [CountBits-1:0] msb_last;
+  logic [CountBits-1:0] load_last;
+  logic                 beyond;
+  logic                 early;
 
-  assign trial_last = CountBits'(SETTLE_FLOOR - 1) + CountBits'(bit_index) * CountBits'(SETTLE_STEP);
+  assign rise_last  = CountBits'(RISE_FLOOR - 1) + CountBits'(bit_index) * CountBits'(RISE_STEP);
+  assign fall_last  = CountBits'(FALL_FLOOR - 1) + CountBits'(bit_index) * CountBits'(FALL_STEP);
+  assign trial_last = rising ? rise_last : fall_last;
   assign kick_last  = CountBits'(KICK_TIMEOUT - 1);
   assign final_last = CountBits'(FINAL_SETTLE - 1);
-  assign msb_last   = CountBits'(MsbSettle - 1);
+  assign load_last  = CountBits'(LOAD_SETTLE - 1);
+
+  assign beyond = (above == rising);
+  assign early  = beyond && beyond_last && (count >= CountBits'(EARLY_FLOOR));
 
   // ---------------------------------------------------------------
   // Kick, search and load
@@ -104,21 +128,25 @@ module remxo_ctrl #(
   // are taken once, on the edge that enters the kick.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state     <= IDLE;
-      count     <= '0;
-      bit_index <= 4'd9;
-      load_mode <= 1'b0;
-      code_load <= '0;
-      code      <= '0;
-      ready     <= 1'b0;
+      state       <= IDLE;
+      count       <= '0;
+      bit_index   <= 4'd9;
+      rising      <= 1'b0;
+      beyond_last <= 1'b0;
+      load_mode   <= 1'b0;
+      code_load   <= '0;
+      code        <= '0;
+      ready       <= 1'b0;
     end else if (!enabled) begin
-      state     <= IDLE;
-      count     <= '0;
-      bit_index <= 4'd9;
-      load_mode <= 1'b0;
-      code_load <= '0;
-      code      <= '0;
-      ready     <= 1'b0;
+      state       <= IDLE;
+      count       <= '0;
+      bit_index   <= 4'd9;
+      rising      <= 1'b0;
+      beyond_last <= 1'b0;
+      load_mode   <= 1'b0;
+      code_load   <= '0;
+      code        <= '0;
+      ready       <= 1'b0;
     end else begin
       count <= count + 1'b1;
 
@@ -141,18 +169,25 @@ module remxo_ctrl #(
               state <= LOADED;
               code  <= code_load;
             end else begin
-              state     <= TRIAL;
-              bit_index <= 4'd9;
-              code      <= 10'b10_0000_0000;
+              state       <= TRIAL;
+              bit_index   <= 4'd9;
+              rising      <= 1'b0;
+              beyond_last <= 1'b0;
+              code        <= 10'b10_0000_0000;
             end
           end else if (count == kick_last) begin
             count <= '0;
           end
         end
 
+        // An early end and the count decide alike: the bit is reset
+        // when the last reading lay above target.
         TRIAL: begin
-          if (count == trial_last) begin
-            count <= '0;
+          beyond_last <= beyond;
+          if (early || count == trial_last) begin
+            count       <= '0;
+            beyond_last <= 1'b0;
+            rising      <= !above;
             if (above) code[bit_index] <= 1'b0;
             if (bit_index == 4'd0) begin
               state <= FINAL;
@@ -171,7 +206,7 @@ module remxo_ctrl #(
         end
 
         LOADED: begin
-          if (count == msb_last) begin
+          if (count == load_last) begin
             state <= DONE;
             ready <= 1'b1;
           end

@@ -7,9 +7,13 @@
 // vector and every output another, in the bit order listed below.
 module remxo_ctrl_cosim #(
     parameter int KICK_TIMEOUT = 3000,
-    parameter int SETTLE_FLOOR = 250,
-    parameter int SETTLE_STEP  = 143,
-    parameter int FINAL_SETTLE = 500
+    parameter int EARLY_FLOOR  = 200,
+    parameter int RISE_FLOOR   = 300,
+    parameter int RISE_STEP    = 175,
+    parameter int FALL_FLOOR   = 250,
+    parameter int FALL_STEP    = 60,
+    parameter int FINAL_SETTLE = 500,
+    parameter int LOAD_SETTLE  = 1537
 ) (
     input  logic [14:0] pins_in,   // clk rst_n en load cmp code_in[9:0]
     output logic [10:0] pins_out   // code[9:0] ready
@@ -20,9 +24,13 @@ module remxo_ctrl_cosim #(
 
   remxo_ctrl #(
       .KICK_TIMEOUT(KICK_TIMEOUT),
-      .SETTLE_FLOOR(SETTLE_FLOOR),
-      .SETTLE_STEP (SETTLE_STEP),
-      .FINAL_SETTLE(FINAL_SETTLE)
+      .EARLY_FLOOR (EARLY_FLOOR),
+      .RISE_FLOOR  (RISE_FLOOR),
+      .RISE_STEP   (RISE_STEP),
+      .FALL_FLOOR  (FALL_FLOOR),
+      .FALL_STEP   (FALL_STEP),
+      .FINAL_SETTLE(FINAL_SETTLE),
+      .LOAD_SETTLE (LOAD_SETTLE)
   ) ctrl (
       .clk    (pins_in[14]),
       .rst_n  (pins_in[13]),
