@@ -8,6 +8,7 @@
 module remxo_ctrl #(
     parameter int KICK_TIMEOUT = 3000,  // kick before it restarts
     parameter int EARLY_FLOOR  = 200,   // no early end before this
+    parameter int VOTE         = 32,    // readings in one vote
     parameter int RISE_FLOOR   = 300,   // up-moving trial at the LSB
     parameter int RISE_STEP    = 175,   // up-moving, added per bit
     parameter int FALL_FLOOR   = 250,   // down-moving trial at the LSB
@@ -95,21 +96,30 @@ module remxo_ctrl #(
   end
 
   // ---------------------------------------------------------------
-  // Trial counts and early end
+  // Votes, trial counts and early end
   // ---------------------------------------------------------------
-  // One reading beyond the threshold can be ripple or noise, so an
-  // early end takes two in a row, both after the floor count. The floor
-  // is long because the detector's ripple walks slowly against CLK, and
-  // two readings in a row can both lie on it while the amplitude is
-  // still close to the threshold.
+  // The detector's ripple is about a LSB deep and its phase walks slowly
+  // against CLK, so a trial decides on votes of VOTE readings, which span
+  // the ripple, never on one reading. A trial ends at the first vote
+  // after its count, or early on two votes in a row that lie beyond the
+  // threshold in the direction its code step moved the envelope, both
+  // after the floor count.
+  localparam int VoteBits = $clog2(VOTE + 1);
+
   logic [CountBits-1:0] rise_last;
   logic [CountBits-1:0] fall_last;
   logic [CountBits-1:0] trial_last;
   logic [CountBits-1:0] kick_last;
   logic [CountBits-1:0] final_last;
   logic [CountBits-1:0] load_last;
+  logic [VoteBits-1:0]  phase;
+  logic [VoteBits-1:0]  votes;
+  logic [VoteBits:0]    tally;
+  logic                 vote_end;
+  logic                 vote_above;
   logic                 beyond;
   logic                 early;
+  logic                 decide;
 
   assign rise_last  = CountBits'(RISE_FLOOR - 1) + CountBits'(bit_index) * CountBits'(RISE_STEP);
   assign fall_last  = CountBits'(FALL_FLOOR - 1) + CountBits'(bit_index) * CountBits'(FALL_STEP);
@@ -118,8 +128,12 @@ module remxo_ctrl #(
   assign final_last = CountBits'(FINAL_SETTLE - 1);
   assign load_last  = CountBits'(LOAD_SETTLE - 1);
 
-  assign beyond = (above == rising);
-  assign early  = beyond && beyond_last && (count >= CountBits'(EARLY_FLOOR));
+  assign tally      = {1'b0, votes} + (VoteBits + 1)'(above);
+  assign vote_end   = (phase == VoteBits'(VOTE - 1));
+  assign vote_above = (2 * tally > (VoteBits + 2)'(VOTE));
+  assign beyond     = (vote_above == rising);
+  assign early      = beyond && beyond_last && (count >= CountBits'(EARLY_FLOOR));
+  assign decide     = vote_end && (early || count >= trial_last);
 
   // ---------------------------------------------------------------
   // Kick, search and load
@@ -133,6 +147,8 @@ module remxo_ctrl #(
       bit_index   <= 4'd9;
       rising      <= 1'b0;
       beyond_last <= 1'b0;
+      phase       <= '0;
+      votes       <= '0;
       load_mode   <= 1'b0;
       code_load   <= '0;
       code        <= '0;
@@ -143,6 +159,8 @@ module remxo_ctrl #(
       bit_index   <= 4'd9;
       rising      <= 1'b0;
       beyond_last <= 1'b0;
+      phase       <= '0;
+      votes       <= '0;
       load_mode   <= 1'b0;
       code_load   <= '0;
       code        <= '0;
@@ -173,6 +191,8 @@ module remxo_ctrl #(
               bit_index   <= 4'd9;
               rising      <= 1'b0;
               beyond_last <= 1'b0;
+              phase       <= '0;
+              votes       <= '0;
               code        <= 10'b10_0000_0000;
             end
           end else if (count == kick_last) begin
@@ -181,14 +201,16 @@ module remxo_ctrl #(
         end
 
         // An early end and the count decide alike: the bit is reset
-        // when the last reading lay above target.
+        // when the last vote lay above target.
         TRIAL: begin
-          beyond_last <= beyond;
-          if (early || count == trial_last) begin
+          phase <= vote_end ? '0 : phase + 1'b1;
+          votes <= vote_end ? '0 : tally[VoteBits-1:0];
+          if (vote_end) beyond_last <= beyond;
+          if (decide) begin
             count       <= '0;
             beyond_last <= 1'b0;
-            rising      <= !above;
-            if (above) code[bit_index] <= 1'b0;
+            rising      <= !vote_above;
+            if (vote_above) code[bit_index] <= 1'b0;
             if (bit_index == 4'd0) begin
               state <= FINAL;
             end else begin

@@ -8,6 +8,7 @@
 module remxo_ctrl_cosim #(
     parameter int KICK_TIMEOUT = 3000,
     parameter int EARLY_FLOOR  = 200,
+    parameter int VOTE         = 32,
     parameter int RISE_FLOOR   = 300,
     parameter int RISE_STEP    = 175,
     parameter int FALL_FLOOR   = 250,
@@ -25,6 +26,7 @@ module remxo_ctrl_cosim #(
   remxo_ctrl #(
       .KICK_TIMEOUT(KICK_TIMEOUT),
       .EARLY_FLOOR (EARLY_FLOOR),
+      .VOTE        (VOTE),
       .RISE_FLOOR  (RISE_FLOOR),
       .RISE_STEP   (RISE_STEP),
       .FALL_FLOOR  (FALL_FLOOR),

@@ -9,6 +9,7 @@ RTL_TOP     := remxo_ctrl_cosim
 # short counts for the transistor benches
 RTL_BENCH_PARAMS := -P$(RTL_TOP).KICK_TIMEOUT=100 \
                     -P$(RTL_TOP).EARLY_FLOOR=1    \
+                    -P$(RTL_TOP).VOTE=1           \
                     -P$(RTL_TOP).RISE_FLOOR=2     \
                     -P$(RTL_TOP).RISE_STEP=0      \
                     -P$(RTL_TOP).FALL_FLOOR=2     \
