@@ -9,9 +9,9 @@ module remxo_ctrl #(
     parameter int KICK_TIMEOUT = 3000,  // kick before it restarts
     parameter int EARLY_FLOOR  = 200,   // no early end before this
     parameter int VOTE         = 32,    // readings in one vote
-    parameter int RISE_FLOOR   = 300,   // up-moving trial at the LSB
+    parameter int RISE_FLOOR   = 400,   // up-moving trial at the LSB
     parameter int RISE_STEP    = 175,   // up-moving, added per bit
-    parameter int FALL_FLOOR   = 250,   // down-moving trial at the LSB
+    parameter int FALL_FLOOR   = 500,   // down-moving trial at the LSB
     parameter int FALL_STEP    = 60,    // down-moving, added per bit
     parameter int FINAL_SETTLE = 500,   // after the LSB trial
     parameter int LOAD_SETTLE  = 1537   // loaded code before READY

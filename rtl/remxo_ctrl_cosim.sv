@@ -9,9 +9,9 @@ module remxo_ctrl_cosim #(
     parameter int KICK_TIMEOUT = 3000,
     parameter int EARLY_FLOOR  = 200,
     parameter int VOTE         = 32,
-    parameter int RISE_FLOOR   = 300,
+    parameter int RISE_FLOOR   = 400,
     parameter int RISE_STEP    = 175,
-    parameter int FALL_FLOOR   = 250,
+    parameter int FALL_FLOOR   = 500,
     parameter int FALL_STEP    = 60,
     parameter int FINAL_SETTLE = 500,
     parameter int LOAD_SETTLE  = 1537
