@@ -5,10 +5,10 @@
 """Runs the logic bench and the reset test and prints their figures.
 
 With --size the logic bench runs its two replays alone, over --targets
-targets, with the counts given as NAME=VALUE in place of the defaults of
-remxo_ctrl, for example:
+targets, with the parameters given as NAME=VALUE in place of the defaults
+of remxo_ctrl, for example:
 
-    python3 benches/logic.py --size --targets 256 EARLY_FLOOR=265 RISE_STEP=150
+    python3 benches/logic.py --size --targets 256 VOTE=16 EARLY_FLOOR=265 RISE_STEP=150
 """
 import argparse
 import os
@@ -27,8 +27,8 @@ RUNS = [
     ("logic_reset_tb", ROOT / "benches" / "logic_reset_tb.sv", "x_outputs"),
 ]
 
-COUNTS = ("KICK_TIMEOUT", "EARLY_FLOOR", "RISE_FLOOR", "RISE_STEP",
-          "FALL_FLOOR", "FALL_STEP", "FINAL_SETTLE", "LOAD_SETTLE")
+PARAMETERS = ("KICK_TIMEOUT", "EARLY_FLOOR", "VOTE", "RISE_FLOOR", "RISE_STEP",
+              "FALL_FLOOR", "FALL_STEP", "FINAL_SETTLE", "LOAD_SETTLE")
 
 # lines of the bench output that are shown
 SHOWN = ("FAIL", "typical start-up", "replay", "counts")
@@ -76,23 +76,24 @@ def figure_line(top, lines, figure):
 
 
 # ---------------------------------------------------------------
-# Sizing of the counts
+# Sizing
 # ---------------------------------------------------------------
-def parse_counts(items):
-    counts = {}
+def parse_parameters(items):
+    parameters = {}
     for item in items:
         name, _, value = item.partition("=")
-        if name not in COUNTS or not value.isdigit():
-            raise BenchError(f"'{item}' is not NAME=VALUE with NAME one of {', '.join(COUNTS)}")
-        counts[name] = int(value)
-    return counts
+        if name not in PARAMETERS or not value.isdigit() or int(value) < 1:
+            raise BenchError(f"'{item}' is not NAME=VALUE with NAME one of {', '.join(PARAMETERS)}"
+                             " and VALUE a positive integer")
+        parameters[name] = int(value)
+    return parameters
 
 
-def size(counts, targets, work):
-    """The two replays alone, with the counts set by defparam."""
+def size(parameters, targets, work):
+    """The two replays alone, with the parameters set by defparam."""
     override = work / "counts.sv"
     lines = ["module counts;"]
-    lines += [f"  defparam logic_tb.dut.{name} = {value};" for name, value in counts.items()]
+    lines += [f"  defparam logic_tb.dut.{name} = {value};" for name, value in parameters.items()]
     lines += ["endmodule", ""]
     override.write_text("\n".join(lines))
     sources = [BENCH, override] + RTL
@@ -122,20 +123,20 @@ def main():
     parser = argparse.ArgumentParser(description="logic bench and reset test of remxo_ctrl")
     parser.add_argument("--size", action="store_true", help="run the two replays alone")
     parser.add_argument("--targets", type=int, default=256, help="targets of each replay with --size")
-    parser.add_argument("counts", nargs="*", help="NAME=VALUE counts with --size")
+    parser.add_argument("parameters", nargs="*", help="NAME=VALUE parameters with --size")
     args = parser.parse_args()
 
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     try:
         if args.size:
-            counts = parse_counts(args.counts)
-            tag = "_".join(f"{name.lower()}{value}" for name, value in counts.items()) or "defaults"
+            parameters = parse_parameters(args.parameters)
+            tag = "_".join(f"{name.lower()}{value}" for name, value in parameters.items()) or "defaults"
             work = work / "sizing" / tag
             work.mkdir(parents=True, exist_ok=True)
-            size(counts, args.targets, work)
+            size(parameters, args.targets, work)
             return 0
-        if args.counts:
-            raise BenchError("counts are taken only with --size")
+        if args.parameters:
+            raise BenchError("parameters are taken only with --size")
         work.mkdir(parents=True, exist_ok=True)
         for top, source, figure in RUNS:
             lines = simulate(top, [source] + RTL, work)

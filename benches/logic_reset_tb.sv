@@ -138,8 +138,8 @@ module logic_reset_tb;
   // Every wait above ends within two starts; this bound stops a run that
   // hangs, without an x_outputs line
   initial begin
-    repeat (4 * (dut.KICK_TIMEOUT + 10 * (dut.RISE_FLOOR + dut.FALL_FLOOR) + 45 * (dut.RISE_STEP + dut.FALL_STEP)
-                 + dut.FINAL_SETTLE + dut.LOAD_SETTLE)) @(posedge clk);
+    repeat (4 * (dut.KICK_TIMEOUT + 10 * (dut.RISE_FLOOR + dut.FALL_FLOOR + dut.VOTE)
+                 + 45 * (dut.RISE_STEP + dut.FALL_STEP) + dut.FINAL_SETTLE + dut.LOAD_SETTLE)) @(posedge clk);
     $display("reset test stopped: READY never rose");
     $fatal(1);
   end

@@ -19,10 +19,6 @@ module logic_tb;
   localparam real RippleMv    = 2.0;     // peak detector droop between crystal peaks
   localparam real NoiseMv     = 0.3;     // comparator noise, one sigma
 
-  // A search on the ripple and noise can only be as good as the
-  // reading, so it is judged against every threshold inside this band.
-  localparam real BandMv      = RippleMv / 2.0 + 3.0 * NoiseMv;
-
   // Ladder weights into PSUM, LSB first, ladder bench at tt on the extracted ladder
   real weight_ua [10] = '{0.1440, 0.2320, 0.4017, 0.7133, 1.2765,
                           2.2872, 4.0922, 7.3009, 12.9827, 23.0231};
@@ -73,17 +69,21 @@ module logic_tb;
   real    ready_at      = 0.0;
   string  label         = "";
 
-  // planted readings: stray_length readings from stray_reading on of
-  // the trial of bit stray_bit read the other way
+  // planted readings: in the trial of bit stray_bit, the readings
+  // numbered in stray_at, from 1 at its start, read the other way
   int     stray_bit     = -1;
-  int     stray_reading = 0;
-  int     stray_length  = 0;
-  bit     stray_planted = 1'b0;
+  int     stray_at [$];
+  int     stray_planted = 0;
 
   // the last search, trial by trial, bit index from 0 at the LSB
   int     trial_cycles [10];
   bit     trial_early  [10];
   bit     trial_rising [10];
+
+  function automatic bit planted(input int reading);
+    for (int n = 0; n < stray_at.size(); n++) if (stray_at[n] == reading) return 1'b1;
+    return 1'b0;
+  endfunction
 
   task automatic fail(input string what);
     failures++;
@@ -107,12 +107,6 @@ module logic_tb;
     if (!crystal || !en || ratio < 1.0) return 0.0;
     level = ThresholdMv * (2.0 * ratio - 0.5) / (2.0 * CritRatio - 0.5);
     return (level > AmpMaxMv) ? AmpMaxMv : level;
-  endfunction
-
-  // core current whose balance lies offset_mv above the threshold
-  function automatic real target_at(input real offset_mv);
-    return target_ua * ((2.0 * CritRatio - 0.5) * (1.0 + offset_mv / ThresholdMv) + 0.5)
-           / (2.0 * CritRatio);
   endfunction
 
   function automatic logic [9:0] best_code(input real target);
@@ -175,6 +169,11 @@ module logic_tb;
     return dut.FALL_FLOOR + bit_index * dut.FALL_STEP;
   endfunction
 
+  // first vote end at or after a count of cycles
+  function automatic int vote_end_from(input int cycles);
+    return ((cycles + dut.VOTE - 1) / dut.VOTE) * dut.VOTE;
+  endfunction
+
   task automatic next_edge();
     @(posedge clk);
     #1;
@@ -228,38 +227,58 @@ module logic_tb;
 
   // Reference of the search, cycle by cycle. The first trial and every
   // trial after a reset bit move the envelope down, and every trial
-  // after a kept bit moves it up. A trial ends at its count, or earlier
-  // on the second of two readings in a row beyond the threshold in its
-  // own direction once EARLY_FLOOR cycles have passed. Either way the
-  // bit is reset on a last reading above.
+  // after a kept bit moves it up. A trial groups its readings into votes
+  // of VOTE from its start, and a vote is above when more than half of
+  // its readings are. The trial ends at the first vote end at or after
+  // its count, or earlier at the end of the second of two votes in a row
+  // beyond the threshold in its own direction, when EARLY_FLOOR cycles
+  // have passed. Either way the bit is reset on a last vote above.
   task automatic expect_search(output logic [9:0] final_code);
     logic [9:0] expected = 10'h200;
     bit         rising   = 1'b0;
     bit         reading;
+    bit         vote;
     bit         beyond;
     bit         beyond_before;
     bit         early;
+    bit         decided;
+    int         above_count;
     int         last;
     int         n;
+    for (int b = 0; b < 10; b++) begin
+      trial_cycles[b] = 0;
+      trial_early[b]  = 1'b0;
+      trial_rising[b] = 1'b0;
+    end
     for (int b = 9; b >= 0; b--) begin
       last          = settle_cycles(b, rising);
       beyond_before = 1'b0;
-      n             = 0;
+      above_count   = 0;
+      vote          = 1'b0;
       early         = 1'b0;
-      while (n < last && !early) begin
-        if (b == stray_bit && n == stray_reading - 2) begin
-          flips         = stray_length;
-          stray_planted = 1'b1;
+      decided       = 1'b0;
+      n             = 0;
+      while (!decided) begin
+        // a flip set now changes the reading two edges on
+        if (b == stray_bit && planted(n + 2)) begin
+          flips = 1;
+          stray_planted++;
         end
         @(posedge clk);
         reading = last_cmp;
         #1;
         n++;
-        beyond = (reading == rising);
-        early  = (n > dut.EARLY_FLOOR) && beyond && beyond_before;
-        beyond_before = beyond;
-        if (n < last && !early && (code !== expected || ready !== 1'b0)) begin
-          fail($sformatf("bit %0d trial changed to %0d after %0d of %0d cycles", b + 1, code, n, last));
+        if (reading) above_count++;
+        if (n % dut.VOTE == 0) begin
+          vote          = (2 * above_count > dut.VOTE);
+          beyond        = (vote == rising);
+          early         = beyond && beyond_before && (n > dut.EARLY_FLOOR);
+          decided       = early || n >= last;
+          beyond_before = beyond;
+          above_count   = 0;
+        end
+        if (!decided && (code !== expected || ready !== 1'b0)) begin
+          fail($sformatf("bit %0d trial changed to %0d after %0d cycles, count %0d", b + 1, code, n, last));
           final_code = code;
           return;
         end
@@ -267,14 +286,14 @@ module logic_tb;
       trial_cycles[b] = n;
       trial_early[b]  = early && n < last;
       trial_rising[b] = rising;
-      if (reading) expected[b] = 1'b0;
+      if (vote) expected[b] = 1'b0;
       if (b > 0) expected[b-1] = 1'b1;
       if (code !== expected || ready !== 1'b0) begin
         fail($sformatf("bit %0d decided %0d after %0d cycles, expected %0d", b + 1, code, n, expected));
         final_code = code;
         return;
       end
-      rising = !reading;
+      rising = !vote;
     end
     final_code = expected;
     for (n = 1; n <= dut.FINAL_SETTLE; n++) begin
@@ -326,14 +345,6 @@ module logic_tb;
   function automatic bit near_best(input logic [9:0] value);
     real error = distance_lsb(value);
     return error <= 1.0 + 1.0e-6 && error >= -1.0 - 1.0e-6;
-  endfunction
-
-  // within one LSB of the best code of some threshold inside the band
-  function automatic bit inside_band(input logic [9:0] value);
-    real lsb  = MirrorK * weight_ua[0];
-    real low  = current_ua(best_code(target_at(-BandMv))) - lsb;
-    real high = current_ua(best_code(target_at(BandMv))) + lsb;
-    return current_ua(value) >= low - 1.0e-6 && current_ua(value) <= high + 1.0e-6;
   endfunction
 
   // A searched code whose current lies more than one LSB from the best
@@ -400,14 +411,13 @@ module logic_tb;
     return low + step * (index + 0.5 + 0.4 * $sin(index * 2.399));
   endfunction
 
-  // Searches over the code range. Without the detector model every code
-  // must lie within one LSB of the best code; with it, inside the band.
-  // Both share figures are printed, with the time from RST_N release to
-  // READY and the kick's share of it.
+  // Searches over the code range, each judged against the best code of
+  // the mean threshold, with and without the detector model. With
+  // `quiet` set a code outside one LSB is counted as a failure without
+  // its own FAIL line.
   task automatic replay(input int targets, input bit with_detector, input bit quiet);
     logic [9:0] result;
     int         outside_lsb  = 0;
-    int         outside_band = 0;
     int         broken       = 0;
     int         failures_before;
     real        start_up;
@@ -429,13 +439,8 @@ module logic_tb;
       end
       if (!near_best(result)) begin
         outside_lsb++;
-        if (!with_detector && !quiet) expect_near_best(result);
-      end
-      if (!inside_band(result)) begin
-        outside_band++;
-        if (with_detector && !quiet)
-          fail($sformatf("code %0d, best %0d, %0.2f LSB off and outside the band at target %0.2f uA",
-                         result, best_code(target_ua), distance_lsb(result), target_ua));
+        if (quiet) failures++;
+        else       expect_near_best(result);
       end
       if ($abs(distance_lsb(result)) > $abs(worst_error)) worst_error = distance_lsb(result);
       start_up = ready_at - released_at;
@@ -445,45 +450,58 @@ module logic_tb;
     end
     label = name;
     if (with_detector && ripple_flips == 0) fail("ripple and noise never changed a reading");
-    $display("replay, %s: %0d targets, %0d failed a cycle check, %0d outside one LSB (%0.2f %%), %0d outside the band, worst %0.2f LSB",
-             name, targets, broken, outside_lsb, 100.0 * outside_lsb / targets, outside_band, worst_error);
+    $display("replay, %s: %0d targets, %0d failed a cycle check, %0d outside one LSB (%0.2f %%), worst %0.2f LSB",
+             name, targets, broken, outside_lsb, 100.0 * outside_lsb / targets, worst_error);
     if (broken < targets)
       $display("replay, %s: READY worst %0.3f ms, mean %0.3f ms, kick worst %0.3f ms",
                name, longest / 1.0e6, total / (targets - broken) / 1.0e6, longest_kick / 1.0e6);
   endtask
 
-  // One search from rest, with readings planted in a trial when
-  // bit_index is 0 or more. Returns the final code and leaves the trial
-  // record of the search. A planted early end keeps a bit wrongly, so
-  // the code is judged only when `judge` is set.
+  // flips the last `count` readings of vote `number`, from 1 at the
+  // start of the trial
+  task automatic plant_vote(input int number, input int count);
+    for (int n = 0; n < count; n++) stray_at.push_back(number * dut.VOTE - n);
+  endtask
+
+  // One search from rest with the readings of stray_at planted in the
+  // trial of bit_index, none when it is -1. Returns the final code and
+  // leaves the trial record of the search. A planted early end keeps a
+  // bit wrongly, so the code is judged only when `judge` is set.
   task automatic planted_search(input string name, input logic [9:0] best, input int bit_index,
-                                input int reading, input int length, input bit judge,
-                                output logic [9:0] result);
+                                input bit judge, output logic [9:0] result);
     begin_case(name, 0.5 * (current_ua(best) + current_ua(best + 10'd1)), 1'b1);
+    // the first reading of a trial is decided on the edge that starts it
+    for (int n = 0; n < stray_at.size(); n++)
+      if (stray_at[n] < 2) fail($sformatf("reading %0d cannot be planted", stray_at[n]));
     stray_bit     = bit_index;
-    stray_reading = reading;
-    stray_length  = length;
-    stray_planted = 1'b0;
+    stray_planted = 0;
     reset_at_rest(1'b0, 10'd0);
     expect_start(1'b1, 1'b0, 10'd0, result);
     if (judge) expect_near_best(result);
-    if (bit_index >= 0 && !stray_planted) fail("the readings were not planted");
+    if (bit_index >= 0 && stray_planted != stray_at.size())
+      fail($sformatf("%0d of %0d readings planted", stray_planted, stray_at.size()));
     stray_bit = -1;
+    stray_at.delete();
   endtask
+
+  function automatic string direction(input bit rising);
+    if (rising) return "up";
+    return "down";
+  endfunction
 
   task automatic expect_trial(input int bit_index, input bit rising, input bit early,
                               input int cycles, input logic [9:0] result, input bit kept);
     string what = $sformatf("bit %0d trial", bit_index + 1);
     if (trial_rising[bit_index] != rising)
-      fail($sformatf("%s moved %s, expected %s", what, trial_rising[bit_index] ? "up" : "down",
-                     rising ? "up" : "down"));
-    if (trial_early[bit_index] != early)
-      fail($sformatf("%s ended %s after %0d cycles", what, trial_early[bit_index] ? "early" : "at its count",
-                     trial_cycles[bit_index]));
+      fail($sformatf("%s moved %s, expected %s", what, direction(trial_rising[bit_index]), direction(rising)));
+    if (trial_early[bit_index] && !early)
+      fail($sformatf("%s ended early after %0d cycles", what, trial_cycles[bit_index]));
+    if (!trial_early[bit_index] && early)
+      fail($sformatf("%s ended at its count after %0d cycles", what, trial_cycles[bit_index]));
     if (cycles > 0 && trial_cycles[bit_index] != cycles)
       fail($sformatf("%s lasted %0d cycles, expected %0d", what, trial_cycles[bit_index], cycles));
-    if (result[bit_index] != kept)
-      fail($sformatf("%s %s the bit", what, result[bit_index] ? "kept" : "reset"));
+    if (result[bit_index] && !kept) fail($sformatf("%s kept the bit", what));
+    if (!result[bit_index] && kept) fail($sformatf("%s reset the bit", what));
   endtask
 
   // ---------------------------------------------------------------
@@ -500,7 +518,10 @@ module logic_tb;
     bit         left;
     bit         restarted;
     int         early_edge;
-    int         floor;
+    int         per_vote;
+    int         floor_votes;
+    int         trial_end;
+    int         near_half;
     int         longest_start;
 
     alpha   = 1.0 - $exp(-PeriodNs / 1000.0 / TauEnvUs);
@@ -509,7 +530,7 @@ module logic_tb;
 
     // Every wait above is bounded, and this bound catches a bench that
     // still runs away: it ends without a failures line.
-    longest_start = 4 * dut.KICK_TIMEOUT + 10 * (dut.RISE_FLOOR + dut.FALL_FLOOR)
+    longest_start = 4 * dut.KICK_TIMEOUT + 10 * (dut.RISE_FLOOR + dut.FALL_FLOOR + dut.VOTE)
                   + 45 * (dut.RISE_STEP + dut.FALL_STEP) + dut.FINAL_SETTLE + dut.LOAD_SETTLE;
     fork
       begin
@@ -522,8 +543,9 @@ module logic_tb;
     // Sizing: the two replays alone, their figures without a FAIL line
     // for each target
     if ($test$plusargs("sizing")) begin
-      $display("counts: EARLY_FLOOR %0d, RISE_FLOOR %0d, RISE_STEP %0d, FALL_FLOOR %0d, FALL_STEP %0d, FINAL_SETTLE %0d",
-               dut.EARLY_FLOOR, dut.RISE_FLOOR, dut.RISE_STEP, dut.FALL_FLOOR, dut.FALL_STEP, dut.FINAL_SETTLE);
+      $display("counts: VOTE %0d, EARLY_FLOOR %0d, RISE_FLOOR %0d, RISE_STEP %0d, FALL_FLOOR %0d, FALL_STEP %0d, FINAL_SETTLE %0d",
+               dut.VOTE, dut.EARLY_FLOOR, dut.RISE_FLOOR, dut.RISE_STEP, dut.FALL_FLOOR, dut.FALL_STEP,
+               dut.FINAL_SETTLE);
       replay(targets, 1'b0, 1'b1);
       replay(targets, 1'b1, 1'b1);
       $display("failures = %0d", failures);
@@ -545,33 +567,70 @@ module logic_tb;
     replay(targets, 1'b0, 1'b0);
     replay(targets, 1'b1, 1'b0);
 
-    // Early ends. Bit 9 is kept at code 600 and the bit 8 trial's step
-    // takes the envelope up through the threshold, so it ends early with
-    // the bit reset. At code 400 bit 9 is reset at its count, the
-    // envelope still rising, and the bit 8 trial takes it down through
-    // the threshold, so it ends early with the bit kept. At code 900 the
-    // bit 8 trial moves up but stays below, so it ends at its count with
-    // the bit kept.
-    planted_search("crossing up after a kept bit", 10'd600, -1, 0, 0, 1'b1, result);
+    // Early ends. At code 600 the bit 9 trial ends early with the bit
+    // kept, and the bit 8 trial's step takes the envelope up through the
+    // threshold, so it ends early with the bit reset. At code 400 the bit
+    // 9 trial reads above throughout and ends at its count with the bit
+    // reset, and the bit 8 trial takes the envelope down through the
+    // threshold, so it ends early with the bit kept. At code 900 the bit
+    // 8 trial moves up but stays below, so it ends at its count with the
+    // bit kept. The reference ends every trial at a vote end.
+    planted_search("crossing up after a kept bit", 10'd600, -1, 1'b1, result);
     expect_trial(9, 1'b0, 1'b1, 0, result, 1'b1);
     expect_trial(8, 1'b1, 1'b1, 0, result, 1'b0);
     early_edge = trial_cycles[9] + trial_cycles[8];
-    planted_search("crossing down after a reset bit", 10'd400, -1, 0, 0, 1'b1, result);
-    expect_trial(9, 1'b0, 1'b0, settle_cycles(9, 1'b0), result, 1'b0);
+    planted_search("crossing down after a reset bit", 10'd400, -1, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b0, vote_end_from(settle_cycles(9, 1'b0)), result, 1'b0);
     expect_trial(8, 1'b0, 1'b1, 0, result, 1'b1);
-    planted_search("no crossing before the count", 10'd900, -1, 0, 0, 1'b1, result);
-    expect_trial(8, 1'b1, 1'b0, settle_cycles(8, 1'b1), result, 1'b1);
+    planted_search("no crossing before the count", 10'd900, -1, 1'b1, result);
+    expect_trial(8, 1'b1, 1'b0, vote_end_from(settle_cycles(8, 1'b1)), result, 1'b1);
 
-    // Planted readings in the bit 9 trial at code 400, which reads
-    // above throughout: one stray below, two in a row that end inside
-    // the floor, and two in a row just after it, which end the trial
-    floor = dut.EARLY_FLOOR;
-    planted_search("single stray reading", 10'd400, 9, floor + 5, 1, 1'b1, result);
-    expect_trial(9, 1'b0, 1'b0, settle_cycles(9, 1'b0), result, 1'b0);
-    planted_search("two strays inside the floor", 10'd400, 9, floor - 1, 2, 1'b1, result);
-    expect_trial(9, 1'b0, 1'b0, settle_cycles(9, 1'b0), result, 1'b0);
-    planted_search("two strays after the floor", 10'd400, 9, floor, 2, 1'b0, result);
-    expect_trial(9, 1'b0, 1'b1, floor + 1, result, 1'b1);
+    // Planted readings below in the bit 9 trial at code 400, which reads
+    // above throughout. Vote floor_votes is the last whose end lies
+    // inside the floor, so an early end can come first at the end of the
+    // vote after it.
+    per_vote    = dut.VOTE;
+    floor_votes = dut.EARLY_FLOOR / per_vote;
+    trial_end   = vote_end_from(settle_cycles(9, 1'b0));
+    near_half   = (per_vote + 1) / 2 - 1;
+
+    // one reading, the trial's last: the last vote stays above
+    plant_vote(trial_end / per_vote, 1);
+    planted_search("single stray reading", 10'd400, 9, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b0, trial_end, result, 1'b0);
+
+    // one whole vote, the next above: no early end
+    plant_vote(floor_votes + 1, per_vote);
+    planted_search("stray vote", 10'd400, 9, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b0, trial_end, result, 1'b0);
+
+    // one whole vote and the next vote's last reading: that reading
+    // must not turn its vote, or the two would end the trial
+    plant_vote(floor_votes + 1, per_vote);
+    plant_vote(floor_votes + 2, 1);
+    planted_search("stray reading after a stray vote", 10'd400, 9, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b0, trial_end, result, 1'b0);
+
+    // two votes one reading short of turning, then two just turned
+    plant_vote(floor_votes + 1, near_half);
+    plant_vote(floor_votes + 2, near_half);
+    planted_search("two votes short of a majority", 10'd400, 9, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b0, trial_end, result, 1'b0);
+    plant_vote(floor_votes + 1, near_half + 1);
+    plant_vote(floor_votes + 2, near_half + 1);
+    planted_search("two votes just turned", 10'd400, 9, 1'b0, result);
+    expect_trial(9, 1'b0, 1'b1, (floor_votes + 2) * per_vote, result, 1'b1);
+
+    // two whole votes ending inside the floor, then two whose second
+    // ends just after it
+    plant_vote(floor_votes - 1, per_vote);
+    plant_vote(floor_votes, per_vote);
+    planted_search("two stray votes inside the floor", 10'd400, 9, 1'b1, result);
+    expect_trial(9, 1'b0, 1'b0, trial_end, result, 1'b0);
+    plant_vote(floor_votes, per_vote);
+    plant_vote(floor_votes + 1, per_vote);
+    planted_search("two stray votes after the floor", 10'd400, 9, 1'b0, result);
+    expect_trial(9, 1'b0, 1'b1, (floor_votes + 1) * per_vote, result, 1'b1);
 
     // EN low as the bit 8 trial at code 600 ends early: the logic
     // returns to reset one edge before, on, one edge after and two edges
@@ -587,8 +646,9 @@ module logic_tb;
       en = 1'b0;
       for (int n = 1; n <= 3; n++) next_edge();
       if (ready !== 1'b0 || code !== 10'd0) fail($sformatf("EN low left code %0d, READY %b", code, ready));
-      if (dut.rising !== 1'b0 || dut.beyond_last !== 1'b0 || dut.count !== '0)
-        fail("EN low left the trial direction or count set");
+      if (dut.rising !== 1'b0 || dut.beyond_last !== 1'b0 || dut.count !== '0
+          || dut.phase !== '0 || dut.votes !== '0)
+        fail("EN low left the trial direction, count or vote set");
       repeat (5) @(posedge clk);
       #(PeriodNs * 0.3);
       en = 1'b1;
