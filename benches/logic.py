@@ -82,9 +82,10 @@ def parse_parameters(items):
     parameters = {}
     for item in items:
         name, _, value = item.partition("=")
-        if name not in PARAMETERS or not value.isdigit() or int(value) < 1:
-            raise BenchError(f"'{item}' is not NAME=VALUE with NAME one of {', '.join(PARAMETERS)}"
-                             " and VALUE a positive integer")
+        if name not in PARAMETERS or not value.isdigit():
+            raise BenchError(f"'{item}' is not NAME=VALUE with NAME one of {', '.join(PARAMETERS)}")
+        if name == "VOTE" and int(value) == 0:
+            raise BenchError("a vote takes at least one reading")
         parameters[name] = int(value)
     return parameters
 
