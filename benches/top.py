@@ -23,7 +23,7 @@ workers (signoff sim, extracted core transistor, mirror and ladder), of
 which the search's chain took about eight.
 
 --at iref=VALUE and --at vref=VALUE set IREF's current and VREF's level
-in every deck.
+in every deck, and REMXO_WORKERS the number of workers (3).
 """
 import math
 import sys

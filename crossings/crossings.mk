@@ -22,12 +22,13 @@ crossings: all
 BIAS_CONFIG := crossings/remxo_bias.toml
 BIAS_DIR    := build/bias
 BIAS_CASES  := iref_low:ss_cold:iref=8u iref_high:ff_hot:iref=12u \
-               vref_low:tt:vref=0.78 vref_high:tt:vref=0.82
+               vref_low:tt:vref=0.78 vref_high:tt:vref=0.82 \
+               vref_low_ss_cold:ss_cold:vref=0.78 vref_low_ff_hot:ff_hot:vref=0.78
 
 .PHONY: reference-range
 
 # Outside CI, one top bench at a time, each with its own folder and
-# three workers, about ten minutes each. The figures are recorded in
+# three workers, 10 to 17 minutes each. The figures are recorded in
 # doc/crossings.rst.
 reference-range: all
 	@mkdir -p $(BIAS_DIR)
