@@ -345,18 +345,26 @@ mirror, same sign-off run).
 After RST_N and EN have both been high for two rising edges of CLK, the
 logic enters the kick and drives the code to all ones on every cycle until
 the comparator reads above target. The search then tries each bit from the
-MSB, waits its settle count and resets the bit when the comparator reads
-above. The comparator decides on the rising edge and the logic samples it
-on the falling edge. After the LSB and a final settle READY is asserted and
-CODE holds. With LOAD high when the kick is entered, CODE_IN is applied
-after the kick in place of the search, and READY follows one MSB settle
-count later. READY is asserted only after the kick has seen a reading
-above target, and a kick that times out starts again with READY low. EN low
+MSB and resets the bit when the comparator reads above. The comparator
+decides on the rising edge and the logic samples it on the falling edge.
+A trial decides on votes of 32 readings, because the detector's ripple of
+about 2 mV is about one LSB deep and walks slowly against CLK, and a vote
+is above when more than half of its readings are. A trial ends at the
+first vote after its settle count, or early, after its floor count, on two
+consecutive votes beyond the threshold in the direction in which its code
+step moved the envelope: above after a kept bit, below after a reset bit
+or the kick. For a first-order envelope a longer wait cannot change those
+decisions. After the LSB and a final settle READY is asserted and CODE
+holds. With LOAD high when the kick is entered, CODE_IN is applied after
+the kick in place of the search, and READY follows after the LOAD settle
+count. READY is asserted only after the kick has seen a reading above
+target, and a kick that times out starts again with READY low. EN low
 returns the logic to its reset state and clears READY.
 
-The settle counts, in cycles of CLK, are set from the envelope time
-constant 2 L_m/ESR of 0.25 ms, which the model measures at 215 to 220 us
-from a start below balance.
+The counts, in cycles of CLK, are set against the envelope time constant
+2 L_m/ESR of 0.25 ms (255.8 to 265 us on the model). A kept bit wrongly
+cannot be undone by the lower bits, and only a trial that moves the
+envelope up can keep a bit wrongly, so those trials wait longer.
 
 .. list-table::
    :header-rows: 1
@@ -366,8 +374,14 @@ from a start below balance.
      - Count (cycles of CLK)
    * - Kick time-out
      - 3000
-   * - Bit k (k = 1 for the LSB)
-     - 250 + 143 (k - 1)
+   * - Readings in one vote
+     - 32
+   * - Floor before an early end
+     - 200
+   * - Bit k after a kept bit (k = 1 for the LSB)
+     - 400 + 175 (k - 1)
+   * - Bit k after a reset bit or the kick
+     - 500 + 60 (k - 1)
    * - Final settle after the LSB
      - 500
    * - LOAD: settle after CODE_IN

@@ -581,3 +581,42 @@ model bench then found codes 304, 562 and 154 against best codes of 304,
 6.51 ms (model bench at tt, ss_cold and ff_hot on the extracted cells, while
 the logic was changed). The longer floors were kept, because they leave the
 last trial a tenth of its step to settle where 250 cycles left a quarter.
+
+1.47 Votes that do not span the ripple
+--------------------------------------
+
+With votes of 32 readings and the earlier counts (floor 200, rise 300 and
+175 a bit, fall 250 and 60 a bit), the logic bench's replay with the
+detector's ripple and noise left 5 of 1000 targets outside one LSB, the
+worst at 1.49 LSB. At a clock 0.3 % off 1 MHz, 32 readings span 1.54
+ripple periods, so a vote keeps part of a period's offset. The rise and
+fall floors of 400 and 500 cycles (section 1.46) bring the bench's replay
+to none of 1000 outside one LSB, but the bench has one noise stream, and a
+C copy of its model with 20 other streams left about 0.5 in 1000 outside.
+Votes of 64 readings at twice the counts leave about 0.05 in 1000, at a
+longer start-up, and were not taken.
+
+1.48 Start-up over the whole code range
+---------------------------------------
+
+The worst start-up over the code range is set by a target near the top
+of the ladder, where every trial moves the envelope up, none crosses and
+each runs to its count, after a kick of up to 1.6 ms. With the counts of
+section 1.46 the logic bench's replay of 1000 targets reads READY at
+6.8 ms on average and 12.2 ms at worst (ideal comparator), over the
+specification's 12 ms, while the three corners on the model read 6.4 to
+7.0 ms. No counts that keep every replayed target within one LSB bring the
+worst case under 10.8 ms, so the project's aim of 8 ms holds at the three
+corners only.
+
+1.49 Bench numerics after the clock change
+------------------------------------------
+
+Two benches relied on the PULSE clock without saying so. The sine-drive
+trials began saving at the start of their earlier window, and the clock's
+breakpoint there had placed the first saved point; without it the first
+point fell a step late and the window lay outside the data. The trials now
+save from one crystal period earlier. The noise bench's mirror deck found
+its operating point by plain Newton from zero, and writing VREF through a
+parameter changed its value in the last bit, which was enough to make it
+fail; it now starts with gmin stepping.

@@ -33,8 +33,8 @@ module remxo_ctrl #(
     return (first > second) ? first : second;
   endfunction
 
-  localparam int RiseLongest = RISE_FLOOR + 9 * RISE_STEP;
-  localparam int FallLongest = FALL_FLOOR + 9 * FALL_STEP;
+  localparam int RiseLongest = RISE_FLOOR + 9 * RISE_STEP + VOTE - 1;
+  localparam int FallLongest = FALL_FLOOR + 9 * FALL_STEP + VOTE - 1;
   localparam int CountLimit  = larger(larger(larger(KICK_TIMEOUT, EARLY_FLOOR),
                                              larger(RiseLongest, FallLongest)),
                                       larger(FINAL_SETTLE, LOAD_SETTLE));
@@ -102,8 +102,10 @@ module remxo_ctrl #(
   // against CLK, so a trial decides on votes of VOTE readings, which span
   // the ripple, never on one reading. A trial ends at the first vote
   // after its count, or early on two votes in a row that lie beyond the
-  // threshold in the direction its code step moved the envelope, both
-  // after the floor count.
+  // threshold in the direction its code step moved the envelope, the
+  // second ending at or after the floor count. A trial waits up to
+  // VOTE - 1 cycles past its count for the vote to end, which the
+  // counter's width allows for.
   localparam int VoteBits = $clog2(VOTE + 1);
 
   logic [CountBits-1:0] rise_last;
