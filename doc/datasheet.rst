@@ -114,13 +114,13 @@ ESR, 10 fF and 9.9 mH motional and 3 pF shunt capacitance.
      - 27
      - 85
    * - IREF (uA)
-     -
+     - 8
      - 10
-     -
+     - 12
    * - VREF (V)
-     -
+     - 0.79
      - 0.8
-     -
+     - 0.82
    * - Crystal load capacitance (pF)
      -
      - 10
@@ -129,6 +129,19 @@ ESR, 10 fF and 9.9 mH motional and 3 pF shunt capacitance.
      -
      - 1
      -
+
+The IREF range is set by the ladder's span. At 8 uA and ss_cold the search
+landed at code 858, with 19 % of the ladder's span in hand, and at 12 uA and
+ff_hot at code 136, and every row of the top bench held in both runs. From
+the ladder weights, the ladder would run out near 0.69 times nominal IREF
+at ss_cold and 1.7 times at ff_hot; about 41 uA more full scale at XO would
+carry the search down to 0.6 times nominal. The VREF range is set by XO's
+level, which follows VREF at 0.67 V/V. At 0.78 V the top bench met every
+row at tt and ss_cold, but XO sat at 524.3 mV at ff_hot, 0.7 mV under its
+525 mV limit, and at 0.82 V every row held at tt. The 0.79 V end and 0.82 V
+at ss_cold and ff_hot are taken from that slope and were not run. The runs
+are `make reference-range` on revision 052a8b1 (top bench, extracted core
+transistor, mirror and ladder), recorded in REMXO corner crossings.
 
 4 Electrical characteristics
 ============================

@@ -162,14 +162,16 @@ and every test, the measurement library's and the sign-off, runs with
 
     make test
 
-`make sim-BENCH CORNER=ss_cold` runs one block bench at one corner. Two
+`make sim-BENCH CORNER=ss_cold` runs one block bench at one corner. Three
 longer runs stay outside CI, and their figures are recorded in doc/:
 `make crossings` runs the block benches at the corner crossings (REMXO
-corner crossings), and `make hunting` runs the crystal for 500 us on
+corner crossings), `make hunting` runs the crystal for 500 us on
 transistors at the searched code of ss_cold and ff_hot (REMXO envelope
-hunting). `make layout-png` redraws the layout pictures, and `make plots`
-redraws the datasheet's plots from the last sign-off run (`make plots
-PLOTS_RUN=1` runs the model bench at tt with its balance sweep first).
+hunting), and `make reference-range` runs the top bench at the ends of
+IREF and VREF (REMXO corner crossings). `make layout-png` redraws the layout
+pictures, and `make plots` redraws the datasheet's plots from the last
+sign-off run (`make plots PLOTS_RUN=1` runs both model benches at tt, the
+short one with its balance sweep, first).
 
 ## 3 Tools
 
