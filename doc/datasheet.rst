@@ -402,8 +402,13 @@ envelope up can keep a bit wrongly, so those trials wait longer.
 
 The start-up on the model, from a supply ramp of 50 us with a seeded
 crystal start and RST_N released at 100 us, gives the figures below (model
-bench, Verilog-A core and servo fitted to the extracted cells at each
-corner).
+bench of the CI sign-off run, Verilog-A core and servo fitted to the extracted cells at
+each corner). The clock runs 0.3 % off 1 MHz, so that the phase at which
+the comparator samples the detector's ripple walks as it would against a
+real crystal, and the model's comparator carries seeded noise of 0.45,
+0.30 and 0.69 mV at the gate, the comparator bench's estimate over the
+detector's gain. Every run that holds the crystal drives its clocks from a
+source without breakpoints and runs trap at 1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -414,55 +419,65 @@ corner).
      - ss_cold
      - ff_hot
    * - READY (ms)
-     - 10.19
-     - 10.38
-     - 10.08
+     - 7.00
+     - 6.38
+     - 6.51
    * - Searched code
-     - 364
-     - 635
-     - 191
+     - 304
+     - 562
+     - 154
    * - Model's best code from settled trials
-     - 329
-     - 593
-     - 172
+     - 304
+     - 562
+     - 160
    * - Distance from the best code (LSB)
-     - 17.7
-     - 22.0
-     - 11.3
+     - 0.000
+     - 0.000
+     - -0.337
+   * - Trial amplitude at the best code (mV)
+     - 415.35
+     - 414.90
+     - 415.96
    * - Amplitude at the end of the run (mV)
-     - 423.5
-     - 422.5
-     - 415.7
+     - 414.1
+     - 413.8
+     - 413.9
    * - Envelope spread in the 1 ms after READY (%)
-     - 0.45
-     - 0.51
-     - 0.32
+     - 0.077
+     - 0.037
+     - 0.060
    * - XO DC at the end of the run (mV)
-     - 547.3
-     - 547.8
-     - 545.9
-   * - LOAD start from rest: READY (ms)
-     - 2.30
-     - 2.49
-     - 2.18
-   * - LOAD start from rest: amplitude (mV)
-     - 440.2
-     - 437.5
-     - 435.5
+     - 547.5
+     - 548.1
+     - 545.5
+   * - LOAD start from rest with the best code: READY (ms)
+     - 2.26
+     - 2.44
+     - 2.15
+   * - LOAD start from rest with the best code: amplitude (mV)
+     - 414.2
+     - 413.8
+     - 414.7
 
 .. image:: img/startup_model_tt.png
 
 The short peak of the envelope during the supply ramp is the behavioural
 detector's DC tracker following XI, not oscillation. The plot is made by
-``make plots`` (doc/plots.py) from the start-up run of this sign-off run.
+``make plots`` (doc/plots.py) from the start-up run of the same sign-off
+run.
 
-The amplitude at READY lies close to the detector's threshold, and the
-envelope is still rising slowly then. A LOAD start from rest with the same
-code settles near 440 mV, which is also the balance that trials on the
-model give for that code. The searched code lies 12 to 20 LSB above the
-code that the same search finds from settled trials, because the envelope
-approaches balance far slower after the search's code steps than its
-0.22 ms growth suggests (REMXO design failures, section 1.41).
+The model's best code comes from the same search on settled sine-drive
+trials of the model, driven for the transistors' threshold amplitude by
+the method and step of the crystal runs. The crystal settles about 0.3 %
+under the trials' balance at the same code, so the model's comparator
+switches where its detector reads the crystal's balance at the best code
+in a LOAD run with the logic, moved by the distance between that balance
+and the threshold in the trials (REMXO design failures, sections 1.45 and
+1.46). The searched code lies within one LSB of the best code at the three
+corners. Over the whole code range the logic bench's replay of 1000
+targets reads READY at 6.8 ms on average and 12.2 ms at worst, for a
+target near the top of the ladder where every trial runs to its count
+(section 1.48 of the design failures).
 
 7 Model
 =======
@@ -473,11 +488,14 @@ channel-length modulation and a mobility term, and the bias current into
 the drain as I_nom plus the weights of the set code bits, with the output
 conductance and compliance of the mirror's PMOS source. The servo
 (model/remxo_servo.va) is a gain with one zero over three poles around its
-XO level, with its output range. The model bench fits both at each corner
-to transistor runs of its own: DC sweeps of the extracted core transistor,
-the XO current of mirror and ladder at every bit and its compliance curve,
-the servo's response with XO held, the capacitance at XI and XO, R_B and
-the detector's threshold with the comparator.
+XO level, with its output range. Two command benches fit both at each
+corner to transistor runs of their own, because benches share no results:
+DC sweeps of the extracted core transistor, the XO current of mirror and
+ladder at every bit and its compliance curve, the servo's response with XO
+held, the capacitance at XI and XO, R_B and the detector's threshold with
+the comparator. The short bench (model_trials) adds the search on settled
+trials and the balance amplitude at the best code, which a wrong detector
+threshold moves. The model bench adds the crystal runs and the agreement.
 
 .. list-table::
    :header-rows: 1
@@ -495,33 +513,45 @@ the detector's threshold with the comparator.
      - 0.87
      - 1.00
      - 0.65
-   * - Envelope time constant from 0.7 of the threshold (us)
-     - 217
-     - 217
-     - 215
+   * - Envelope time constant at the best code from 0.7 of the threshold (us)
+     - 259.8
+     - 255.8
+     - 260.9
+   * - The same against 2 L_m/ESR of 247.5 us (%)
+     - 4.98
+     - 3.34
+     - 5.42
+   * - Settled envelope without the logic less with it (%)
+     - -0.092
+     - -0.099
+     - -0.085
    * - Threshold taken from the transistors (mV)
      - 415
      - 415
      - 415
-   * - Agreement code (top bench's searched code)
+   * - Balance amplitude at the best code (mV)
+     - 414.8
+     - 414.4
+     - 415.3
+   * - Agreement code (top bench's searched code of revision ad8a0df)
      - 358
      - 644
      - 204
    * - Balance amplitude, model against transistors (%)
-     - 4.32
-     - 2.90
-     - 5.26
+     - 4.29
+     - 2.77
+     - 5.21
    * - XO against 0.55 V in the agreement trials (mV)
-     - 3.5
-     - 4.0
-     - 5.2
+     - 4.8
+     - 6.1
+     - 7.6
 
 .. image:: img/amplitude_code_model_tt.png
 
 The balance amplitude against code comes from sine-drive trials on the
 model at tt, made by ``make plots PLOTS_RUN=1`` on revision e33b44a, whose
-model bench differs from this revision's only in how the agreement trials
-are driven. That run sets ``REMXO_BALANCE_SWEEP=1`` for the model bench.
+short bench then ran within the model bench and drove its trials with gear
+at 2 ns; it was not run again.
 
 8 Logic
 =======

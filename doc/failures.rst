@@ -620,3 +620,20 @@ save from one crystal period earlier. The noise bench's mirror deck found
 its operating point by plain Newton from zero, and writing VREF through a
 parameter changed its value in the last bit, which was enough to make it
 fail; it now starts with gmin stepping.
+
+1.50 Comparator output rising in the reset phase at ff_hot
+----------------------------------------------------------
+
+The whole-macro bench reads CMP at three falling clock edges with the gate
+15 % under the threshold. In the clean-clone CI run of revision 4bf9503 it
+read 1.04 V at the 4 us edge at ff_hot (row macro_reads_below missed), and
+low at tt and ss_cold. A waveform of the same deck at ff_hot shows CMP
+rising about 5 ns after some falling edges of CLK, in the comparator's
+reset phase, and falling again at the next rising edge, so the NOR latch
+does not hold OUT through the reset phase there, although the comparator
+bench's hold row is met at every corner in its own conditions. The logic
+samples CMP on the falling edge and so still reads the level before it,
+with about 5 ns of hold margin, which is why the top bench's whole-circuit
+runs read no wrong decision at ff_hot. Reading the bench's windows 2 us
+later still found mid-level CMP at the edges at ff_hot. The cause in the
+comparator has not been found yet, and the row stays listed as unmet.

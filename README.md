@@ -34,78 +34,89 @@ XI-+-> pkdet     | | mirror | |  cmp   |------>| remxo_ctrl (logic)       |--> R
 The table below gives every row's figure at the three corners (tt at 1.2 V
 and 27 C, ss_cold at 1.08 V and -40 C, ff_hot at 1.32 V and 85 C). The
 figures come from the sign-off run `signoff run signoff/remxo.toml` that
-`.ci/run` made on a clean clone of revision d534574, read from its run
+`.ci/run` made on a clean clone of revision {REV}, read from its run
 folders. The core transistor, the mirror and the ladder are drawn, and
 every bench simulates them from their extracted layout (capacitance only).
 The detector, comparator and squarer are schematic transistors with
 estimated wire loads, so the sign-off marks the benches that hold them
 "schematic". The model rows come from the Verilog-A core and servo, fitted
-at each corner to the extracted cells by the model bench itself. A limit
-marked (project) is the project's own row for the review's coverage. The
-datasheet (doc/datasheet.rst) gives the same figures by function.
+at each corner to the extracted cells by each model bench itself. Every run
+that holds the crystal drives its clocks from a source without breakpoints
+and runs trap at 1 ns. A limit marked (project) is the project's own row
+for the review's coverage. The datasheet (doc/datasheet.rst) gives the same
+figures by function.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Calibrated amplitude at the gate after the search (mV) | model | 423.5 | 422.5 | 415.7 | 320 to 480 |
-| Power-up to READY (ms) | model | 10.19 | 10.38 | 10.08 | at most 12 |
-| Balance amplitude, model against transistors, at the top bench's code (%) | model | 4.32 | 2.90 | 5.26 | at most 10 |
-| Steady gate amplitude at the searched code (mV) | top | 429.8 | 431.8 | 425.4 | 320 to 480 |
-| Small-signal negative resistance at the code (ohm) | top | 276.0 | 296.2 | 269.2 | at least 240 |
-| Supply current at the code (uA) | top | 246.9 |  |  | at most 400 (tt) |
-| Squarer duty cycle (%) | squarer | 49.5 | 49.6 | 50.0 | 45 to 55 |
-| Core servo phase margin, lower of code 0 and 1023 (deg) | core | 66.7 | 67.9 | 64.6 | at least 45 |
-| Core bias start-up (us) | core | 36.9 | 55.2 | 27.0 | at most 100 |
-| Squarer loop phase margin (deg) | squarer | 60.1 | 52.6 | 63.6 | at least 45 |
-| Squarer start-up (us) | squarer | 9.9 | 9.9 | 9.9 | at most 100 |
+| Calibrated amplitude at the gate after the search (mV) | model | 414.1 | 413.8 | 413.9 | 320 to 480 |
+| Power-up to READY (ms) | model | 7.00 | 6.38 | 6.51 | at most 12 (8, project) |
+| Balance amplitude, model against transistors, at the agreement code (%) | model | 4.29 | 2.77 | 5.21 | at most 10 |
+| Steady gate amplitude at the searched code (mV) | top | 429.9 | 431.8 | 427.9 | 320 to 480 |
+| Small-signal negative resistance at the code (ohm) | top | 276.4 | 296.8 | 270.2 | at least 240 |
+| Supply current at the code (uA) | top | 247.2 |  |  | at most 400 (tt) |
+| Squarer duty cycle (%) | squarer | 49.55 | 49.60 | 49.98 | 45 to 55 |
+| Core servo phase margin, lower of code 0 and 1023 (deg) | core | 66.71 | 67.89 | 64.59 | at least 45 |
+| Core bias start-up (us) | core | 36.92 | 55.22 | 26.99 | at most 100 |
+| Squarer loop phase margin (deg) | squarer | 60.08 | 52.61 | 63.58 | at least 45 |
+| Squarer start-up (us) | squarer | 9.89 | 9.89 | 9.9 | at most 100 |
 | Phase noise at 1 kHz, an estimate from .noise (dBc/Hz) | noise | -134.9 | -134.8 | -135.0 | at most -140 (stretch) |
-| Searched code, transistors | top | 358 | 644 | 204 |  |
-| Searched code, model | model | 364 | 635 | 191 |  |
-| Distance from the model's best code (LSB) | model | 17.7 | 22.0 | 11.3 | -1 to 1 (project) |
-| Envelope spread in the 1 ms after READY (%) | model | 0.45 | 0.51 | 0.32 | at most 2 (project) |
-| XO's DC at the end of the start-up run (mV) | model | 547.3 | 547.8 | 545.9 | 525 to 575 (project) |
-| READY after a LOAD start from rest (ms) | model | 2.30 | 2.49 | 2.18 | at most 12 (project) |
-| Amplitude after a LOAD start from rest (mV) | model | 440.2 | 437.5 | 435.5 | 320 to 480 (project) |
-| Core fit, RMS relative error (%) | model | 4.34 | 6.95 | 3.52 | at most 8 (project) |
-| Servo fit, RMS error up to 3 MHz (dB) | model | 0.87 | 1.00 | 0.65 | at most 2 (project) |
-| XO against 0.55 V in the agreement trials (mV) | model | 3.5 | 4.0 | 5.2 | at most 25 (project) |
-| Supply current with EN low (uA) | top | 0.24 | 0.12 | 1.47 | at most 2 (project) |
+| Searched code, transistors | top | 360 | 645 | 208 |  |
+| Searched code, model | model | 304 | 562 | 154 |  |
+| Model's best code from settled trials | model | 304 | 562 | 160 |  |
+| Distance of the searched code from the model's best code (LSB) | model | 0.000 | 0.000 | -0.337 | -1 to 1 (project) |
+| Trial amplitude at the best code against the threshold (%) | model_trials | 0.086 | -0.024 | 0.23 | -1 to 1 (project) |
+| Balance amplitude at the model's best code (mV) | model_trials | 414.8 | 414.4 | 415.3 | 320 to 480 (project) |
+| Envelope time constant against 2 L_m/ESR (%) | model | 4.98 | 3.34 | 5.42 | -10 to 10 (project) |
+| Settled envelope without the logic less with it (%) | model | -0.092 | -0.099 | -0.085 | -0.5 to 0.5 (project) |
+| Envelope spread in the 1 ms after READY (%) | model | 0.077 | 0.037 | 0.06 | at most 2 (project) |
+| XO's DC at the end of the start-up run (mV) | model | 547.5 | 548.1 | 545.5 | 525 to 575 (project) |
+| READY after a LOAD start from rest (ms) | model | 2.26 | 2.44 | 2.15 | at most 12 (project) |
+| Amplitude after a LOAD start from rest (mV) | model | 414.2 | 413.8 | 414.7 | 320 to 480 (project) |
+| Core fit, RMS relative error (%) | model_trials | 4.34 | 6.95 | 3.52 | at most 8 (project) |
+| Servo fit, RMS error up to 3 MHz (dB) | model_trials | 0.87 | 1.00 | 0.65 | at most 2 (project) |
+| XO against 0.55 V in the agreement trials (mV) | model | 4.81 | 6.05 | 7.62 | at most 25 (project) |
+| Supply current with EN low (uA) | top | 0.237 | 0.125 | 1.47 | at most 2 (project) |
 | Threshold amplitude of detector and comparator (mV) | top | 419.6 | 419.6 | 419.6 | 360 to 440 (project) |
-| Power over loss, less one, from 0.8 a_th (%) | top | 25.2 | 26.0 | 24.3 | above 0 (project) |
-| One less power over loss, from 1.2 a_th (%) | top | 13.9 | 13.6 | 15.0 | above 0 (project) |
+| Whole macro reads below at 15 % under the threshold | macro | 1 | 1 | 0 | 1 (project) |
+| Whole macro reads above at 15 % over the threshold | macro | 1 | 1 | 1 | 1 (project) |
+| Power over loss, less one, from 0.8 a_th (%) | top | 24.92 | 25.71 | 24.70 | above 0 (project) |
+| One less power over loss, from 1.2 a_th (%) | top | 14.16 | 13.86 | 14.73 | above 0 (project) |
 | Wrong readings with the logic | top | 0 | 0 | 0 | 0 (project) |
-| XO's DC at the code, crystal running (mV) | top | 538.5 | 532.5 | 535.5 | 525 to 575 (project) |
-| XO's DC in every window against its settled level (mV) | top | 10.7 | 18.0 | 18.5 | at most 25 (project) |
+| XO's DC at the code, crystal running (mV) | top | 543.0 | 544.1 | 536.6 | 525 to 575 (project) |
+| XO's DC in every window against its settled level (mV) | top | 5.71 | 9.85 | 11.93 | at most 25 (project) |
 | Servo crossover, lower of code 0 and 1023 (kHz) | core | 155.5 | 139.3 | 139.2 | at least 50 (project) |
-| XO's DC after a 10 mV reference step, overshoot (%) | core | 4.9 | 4.4 | 5.8 | at most 25 (project) |
-| Core drain margin at the gate peak (mV) | core | 52.0 | 67.7 | 49.1 | above 0 (project) |
-| XO's DC against 0.55 V, 400 mV at the gate (mV) | core | 4.0 | 2.3 | 6.1 | at most 25 (project) |
-| Gate DC above the servo's floor (mV) | core | 168.3 | 257.6 | 56.1 | above 0 (project) |
-| Lowest XI, 400 mV at the gate (mV) | core | -179 | -98 | -264 | at least -300 (project) |
-| Settling drift of the core bench (mV) | core | 0.88 | 0.17 | 0.85 | at most 2 (project) |
+| XO's DC after a 10 mV reference step, overshoot (%) | core | 4.92 | 4.45 | 5.81 | at most 25 (project) |
+| Core drain margin at the gate peak (mV) | core | 52.02 | 67.68 | 49.10 | above 0 (project) |
+| XO's DC against 0.55 V, 400 mV at the gate (mV) | core | 3.97 | 2.27 | 6.07 | at most 25 (project) |
+| Gate DC above the servo's floor (mV) | core | 168.3 | 257.6 | 56.12 | above 0 (project) |
+| Lowest XI, 400 mV at the gate (mV) | core | -179.0 | -98.12 | -264.3 | at least -300 (project) |
+| Settling drift of the core bench (mV) | core | 0.879 | 0.174 | 0.847 | at most 2 (project) |
 | Mean radix of stages 3 to 10 | ladder | 1.783 | 1.779 | 1.776 | 1.74 to 1.80 (project) |
-| LSB branch beyond 5 UT (mV) | ladder | 71.6 | 56.6 | 88.7 | above 0 (project) |
-| Dump side of the LSB branch beyond 5 UT (mV) | ladder | 69.2 | 54.1 | 84.2 | above 0 (project) |
+| LSB branch beyond 5 UT (mV) | ladder | 71.59 | 56.56 | 88.74 | above 0 (project) |
+| Dump side of the LSB branch beyond 5 UT (mV) | ladder | 69.21 | 54.07 | 84.20 | above 0 (project) |
 | Ladder input above its sink's 150 mV (mV) | ladder | 222.9 | 119.3 | 340.4 | above 0 (project) |
-| Least no-missing-code margin, 40 samples (%) | ladder | | 20.0 | | at least 0 |
-| The same at 1.0 V, 40 samples (%) | ladder | | 20.1 | | at least 0 (stretch) |
-| Sigma/mean of w2/w1, 40 samples | ladder | | 0.0172 | | at most 0.031 (project) |
-| LSB branch beyond 5 UT at ff, 1.08 V, 85 C (mV) | ladder | | | 58.7 | above 0 (project) |
-| Comparator offset sigma, 40 samples (mV) | cmp | 1.67 | 0.96 | | at most 2.33 (project) |
-| Threshold over 40 samples (mV) | pkdet | 398.4 to 417.2 | | | 360 to 440 (project) |
-| Logic bench failures, 100 cases | logic | 0 | | | 0 |
-| Unknown outputs after reset | logic | 0 | | | 0 |
-| Route violations | flow | 0 | | | 0 |
-| Worst setup slack, slow and fast, 5 % derate (ns) | flow | 199.90 | | | at least 0 |
-| Worst hold slack, slow and fast, 5 % derate (ns) | flow | 0.128 | | | at least 0 |
+| Least no-missing-code margin, 40 samples (%) | ladder |  | 20.00 |  | at least 0 |
+| The same at 1.0 V, 40 samples (%) | ladder |  | 20.10 |  | at least 0 (stretch) |
+| Sigma/mean of w2/w1, 40 samples | ladder |  | 0.0172 |  | at most 0.031 (project) |
+| LSB branch beyond 5 UT at ff, 1.08 V, 85 C (mV) | ladder |  |  | 58.70 | above 0 (project) |
+| Dump side of the LSB branch at ff, 1.08 V, 85 C (mV) | ladder |  |  | 60.40 | above 0 (project) |
+| Comparator offset sigma, 40 samples (mV) | cmp | 1.67 | 0.96 |  | at most 2.33 (project) |
+| Threshold over 40 samples (mV) | pkdet | 398.4 to 417.2 | 398.4 to 414.1 |  | 360 to 440 (project) |
+| Logic bench failures, 166 cases | logic | 0 |  |  | 0 |
+| Unknown outputs after reset | logic | 0 |  |  | 0 |
+| Route violations | flow | 0 |  |  | 0 |
+| Worst setup slack, slow and fast, 5 % derate (ns) | flow | 199.9 |  |  | at least 0 |
+| Worst hold slack, slow and fast, 5 % derate (ns) | flow | 0.114 |  |  | at least 0 |
 
 The threshold amplitude is the middle of a 4.9 mV bracket of a rising
 staircase, so equal values at three corners mean only that the threshold
-fell in the same bracket. The top bench measures the frequency at 15.9885
-to 15.9893 MHz, about 0.08 % below the loaded crystal frequency, which is
-the frequency warping of the trapezoidal step of 1 ns that the crystal runs
-use. The model's amplitude at READY lies close to the detector's threshold
-and still rises slowly then, while a LOAD start from rest with the same
-code settles at 435 to 440 mV (REMXO design failures, section 1.41).
+fell in the same bracket. The top bench measures the frequency at 15.9884
+to 15.9895 MHz, about 0.08 % below the loaded crystal frequency, which is the
+frequency warping of the trapezoidal step of 1 ns that the crystal runs
+use. The searched code lies within one LSB of the model's own best code at
+every corner, and READY comes at 6.38 to 7.00 ms on the model; over the whole
+code range the logic bench's replay reads READY at 12.2 ms at worst (REMXO
+design failures, section 1.48), which stays open.
 
 ### 1.1 Drawn cells
 
