@@ -40,7 +40,7 @@ synthesisable SystemVerilog and runs on a 1 MHz clock.
 Every figure in this datasheet names the run that made it and whether it
 comes from the model, from the schematic or from an extracted layout. Unless
 a table says otherwise, the corner figures come from the sign-off run that
-``.ci/run`` made on a clean clone of revision d534574 (``signoff run
+``.ci/run`` made on a clean clone of revision 7dfc037 (``signoff run
 signoff/remxo.toml``), in which the core transistor, the mirror and the
 ladder are simulated from their extracted layout and the detector,
 comparator and squarer from their schematic with estimated wire loads. The
@@ -147,8 +147,8 @@ transistor, mirror and ladder), recorded in REMXO corner crossings.
 ============================
 
 The table gives the lowest and highest figure over the three corners and
-the typical one at tt. The supply current at the searched code is specified
-at tt only.
+the typical one at tt, from the clean-clone CI run of README section 1.
+The supply current at the searched code is specified at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -161,43 +161,43 @@ at tt only.
      - Source
    * - Supply current at the searched code (uA)
      - 
-     - 246.9
+     - 247.2
      - 
      - top bench, transistors with the logic, tt only
    * - Supply current with EN low, CLK running (uA)
-     - 0.12
+     - 0.13
      - 0.24
      - 1.47
      - top bench, transistors with the logic
    * - Calibrated amplitude at the gate, end of the start-up run (mV)
-     - 415.7
-     - 423.5
-     - 423.5
+     - 413.8
+     - 414.1
+     - 414.1
      - model bench, model
    * - Amplitude after a LOAD start from rest (mV)
-     - 435.5
-     - 440.2
-     - 440.2
+     - 413.8
+     - 414.2
+     - 414.7
      - model bench, model
    * - Steady gate amplitude at the top bench's searched code (mV)
-     - 425.4
-     - 429.8
+     - 427.9
+     - 429.9
      - 431.8
      - top bench, transistors with the logic
    * - Power-up to READY (ms)
-     - 10.08
-     - 10.19
-     - 10.38
+     - 6.38
+     - 7.00
+     - 7.00
      - model bench, model
    * - READY after a LOAD start from rest (ms)
-     - 2.18
-     - 2.30
-     - 2.49
+     - 2.15
+     - 2.26
+     - 2.44
      - model bench, model
    * - Small-signal negative resistance at the code (ohm)
-     - 269
+     - 270
      - 276
-     - 296
+     - 297
      - top bench, AC on transistors
    * - Duty cycle of CLK_OUT into sg13g2_buf_1 (%)
      - 49.5
@@ -205,9 +205,9 @@ at tt only.
      - 50.0
      - squarer bench, schematic
    * - Oscillation frequency (MHz)
-     - 15.9885
-     - 15.9889
-     - 15.9893
+     - 15.9884
+     - 15.9888
+     - 15.9895
      - top bench, transistors with the logic
    * - Detector and comparator threshold (mV)
      - 419.6
@@ -215,9 +215,9 @@ at tt only.
      - 419.6
      - top bench, transistors
    * - XO DC with the crystal running (mV)
-     - 532.5
-     - 538.5
-     - 538.5
+     - 536.6
+     - 543.0
+     - 544.1
      - top bench, transistors with the logic
 
 The frequency reads about 0.08 % under the loaded crystal frequency, which
@@ -260,8 +260,9 @@ sets the choice of pad and ESD protection.
 
 The ladder adds its current to I_nom through the mirror, four times at XO.
 Its weights below are the XO current of each bit alone, measured by the
-model bench at each corner on the extracted mirror and ladder, before any
-calibration.
+short model bench (model_trials) at each corner on the extracted mirror
+and ladder, before any calibration, in the clean-clone CI run of README
+section 1.
 
 .. list-table::
    :header-rows: 1
@@ -402,8 +403,8 @@ envelope up can keep a bit wrongly, so those trials wait longer.
 
 The start-up on the model, from a supply ramp of 50 us with a seeded
 crystal start and RST_N released at 100 us, gives the figures below (model
-bench of the CI sign-off run, Verilog-A core and servo fitted to the extracted cells at
-each corner). The clock runs 0.3 % off 1 MHz, so that the phase at which
+bench of that sign-off run, Verilog-A core and servo fitted to the extracted
+cells at each corner). The clock runs 0.3 % off 1 MHz, so that the phase at which
 the comparator samples the detector's ripple walks as it would against a
 real crystal, and the model's comparator carries seeded noise of 0.45,
 0.30 and 0.69 mV at the gate, the comparator bench's estimate over the
@@ -463,8 +464,8 @@ source without breakpoints and runs trap at 1 ns.
 
 The short peak of the envelope during the supply ramp is the behavioural
 detector's DC tracker following XI, not oscillation. The plot is made by
-``make plots`` (doc/plots.py) from the start-up run of the same sign-off
-run.
+``make plots`` (doc/plots.py) from the start-up run of the clean-clone
+CI run of revision 7dfc037.
 
 The model's best code comes from the same search on settled sine-drive
 trials of the model, driven for the transistors' threshold amplitude by
@@ -549,19 +550,26 @@ threshold moves. The model bench adds the crystal runs and the agreement.
 .. image:: img/amplitude_code_model_tt.png
 
 The balance amplitude against code comes from sine-drive trials on the
-model at tt, made by ``make plots PLOTS_RUN=1`` on revision e33b44a, whose
-short bench then ran within the model bench and drove its trials with gear
-at 2 ns; it was not run again.
+model at tt, made by the short model bench with ``REMXO_BALANCE_SWEEP=1``
+on revision 7dfc037 (``signoff sim signoff/remxo.toml model_trials
+--corner tt``, the first step of ``make plots PLOTS_RUN=1``), with the
+trials at trap and 1 ns like the crystal runs.
 
 8 Logic
 =======
 
-remxo_ctrl holds 49 flops, every one with a reset, and no latch. Its
-self-checking bench runs 100 cases in Icarus around a behavioural
-oscillator and detector, and its reset test counts unknown outputs after
-reset. The kit's stock OpenROAD flow places and routes it for ihp-sg13g2 at
-the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 %
-derate and a 1 MHz clock.
+remxo_ctrl holds 63 flops, every one with a reset, and no latch. Its
+self-checking bench runs 166 cases in Icarus: directed cases of the vote
+rule (crossings up and down, a stray reading, a stray vote, ties, the
+floor, EN dropped during an early end, LOAD), a cycle-by-cycle reference
+of the rule on every search, and two replays of 64 targets around a
+first-order envelope of 265 us, one with an ideal comparator and one with
+the detector's 2 mV ripple, 0.3 mV of seeded comparator noise and a clock
+0.3 % off 1 MHz, each held strictly to one LSB of the best code. Its reset
+test counts unknown outputs after reset. The kit's stock OpenROAD flow
+places and routes it for ihp-sg13g2 at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) libraries with a 5 % derate and a 1 MHz clock. The figures
+come from the clean-clone CI run of README section 1.
 
 .. list-table::
    :header-rows: 1
@@ -569,16 +577,16 @@ derate and a 1 MHz clock.
 
    * - Figure
      - Value
-   * - Logic bench failures (100 cases)
+   * - Logic bench failures (166 cases)
      - 0
    * - Unknown outputs after reset
      - 0
    * - Route violations
      - 0
    * - Worst setup slack, slow and fast (ns)
-     - 199.90
+     - 199.94
    * - Worst hold slack, slow and fast (ns)
-     - 0.128
+     - 0.114
 
 9 Drawn cells
 =============
@@ -663,12 +671,19 @@ their reasons in signoff/pending, which CI prints.
    * - Item
      - Best figure
      - Reason
-   * - Distance of the searched code from the model's best code (project
-       row, at most 1 LSB)
-     - 11.3 LSB at ff_hot (17.7 at tt, 22.0 at ss_cold), model
-     - The envelope approaches balance slowly after the search's code
-       steps, so trials keep bits wrongly (REMXO design failures, section
-       1.41).
+   * - Whole macro reads below target at 15 % under the threshold
+       (project row)
+     - CMP at 1.04 V at one of three edges at ff_hot, transistors
+     - The comparator's output rises in its reset phase at ff_hot
+       (REMXO design failures, section 1.50).
+   * - Comparator offset sigma at ff_hot
+     - 3.08 mV over 40 samples, schematic
+     - Outside the corners of its row (at most 2.33 mV at tt and
+       ss_cold), not looked into.
+   * - Start-up over the whole code range
+     - 12.2 ms at worst, 6.8 ms on average, logic bench replay
+     - Every trial runs to its count for a target near the top of the
+       ladder (REMXO design failures, section 1.48).
    * - Phase noise at 1 kHz (stretch, at most -140 dBc/Hz)
      - -135.0 dBc/Hz at ff_hot, an estimate from .noise
      - Flicker noise of the mirror pulls the frequency through C0.
@@ -681,8 +696,12 @@ their reasons in signoff/pending, which CI prints.
    * - Core bench settling guard at two crossings
      - 2.29 and 3.66 mV against 2 mV (``make crossings``)
      - Not mended.
-   * - CPU time of the top and model benches
-     - about 23 and 14 CPU minutes a corner
-     - Over the 12 and 8 minutes that REMXO architecture (section 8)
-       allows.
-
+   * - Wall time of the top and model benches and of CI
+     - 23.8 and 17.8 minutes a corner, 39.8 minutes for CI
+     - Over a third of the benches' 45-minute time-outs and over the
+       30 minutes that CI aims at.
+   * - Straps and matching of the drawn cells
+     - read from the layout
+     - The core transistor's source strap at the kit's current density,
+       and the ladder's and mirror's matching details, are mended with the
+       drawing of the remaining cells.

@@ -499,6 +499,21 @@ cannot change the decision (section 1.44), its last trials settle longer
 (section 1.46), and the model's comparator switches where the detector
 reads the crystal's balance (section 1.45).
 
+Figures read again after the change. Every figure of README and the
+datasheet that came from a run with the PULSE clock was read again from
+the clean-clone CI run after it. On the top bench the searched codes moved
+from 358, 644 and 204 to 360, 645 and 208, and with them the steady
+amplitude (429.8, 431.8 and 425.4 mV to 429.9, 431.8 and 427.9 mV), the
+small-signal negative resistance (276.0, 296.2 and 269.2 ohm to 276.4,
+296.8 and 270.2 ohm), the supply current at tt (246.9 to 247.2 uA) and
+XO's DC with the crystal running (538.5, 532.5 and 535.5 mV to 543.0,
+544.1 and 536.6 mV). The code moved because the sine-drive trials no longer
+take backward-Euler steps at the clock's breakpoints (79.72 against
+79.85 ohm for the same trial at tt); the crystal runs themselves moved by
+under 0.2 ohm from the same start. The threshold, the EN-low current and
+the noise bench's figures did not move, and the hunting runs hold no
+clock. Every model figure moved, as the start-up run is no longer damped.
+
 1.42 Phase noise above the stretch limit
 ----------------------------------------
 

@@ -34,7 +34,7 @@ XI-+-> pkdet     | | mirror | |  cmp   |------>| remxo_ctrl (logic)       |--> R
 The table below gives every row's figure at the three corners (tt at 1.2 V
 and 27 C, ss_cold at 1.08 V and -40 C, ff_hot at 1.32 V and 85 C). The
 figures come from the sign-off run `signoff run signoff/remxo.toml` that
-`.ci/run` made on a clean clone of revision {REV}, read from its run
+`.ci/run` made on a clean clone of revision 7dfc037, read from its run
 folders. The core transistor, the mirror and the ladder are drawn, and
 every bench simulates them from their extracted layout (capacitance only).
 The detector, comparator and squarer are schematic transistors with
@@ -124,7 +124,9 @@ The core transistor, the mirror and the ladder are drawn by
 layout/remxo_layout.py from the kit's PCells. Each has a configuration of
 kind analog with DRC, LVS, extraction and one row on that block alone,
 and the ladder's holds the planted layout fault (a unit left off the gate
-strap, which LVS must catch). The figures below come from the same CI run.
+strap, which LVS must catch). The area, DRC, LVS and own-row figures below
+come from the same CI run; the wiring capacitance is that of the sign-off
+run of revision d534574, as the drawn cells have not changed since.
 
 | Cell | Area (um2) | Wiring (fF) | DRC | LVS | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -139,29 +141,66 @@ pictures below are made by `make layout-png` from the GDS.
 ![mirror](doc/img/remxo_mirror.png)
 ![ladder](doc/img/remxo_ladder.png)
 
-### 1.2 Open items
+### 1.2 Run time
 
-Every row of the specification that is not met yet is listed with its
-reason in `signoff/pending`, which CI prints. These are the distance of the
-model's searched code from its own best code (11.3 to 22.0 LSB against 1,
-REMXO design failures, section 1.41), the phase-noise stretch row (-134.8 to
--135.0 dBc/Hz against -140, an estimate from .noise), three misses at
-corner crossings (the squarer's loop margin of 43.5 deg at ss with bcs
-passives, a squarer bench that stops at ff with wcs passives, the core
-bench's settling guard at two crossings), and the CPU time of the top and
-model benches, about 23 and 14 minutes a corner against the plan's 12 and 8.
+The table below gives each bench's time a corner, in minutes, in the
+clean-clone CI run of revision 4bf9503, whose benches are those of this
+revision, on the 8 cores of an otherwise idle machine, with every bench of
+the run sharing them. The command benches print the CPU time of their ngspice
+runs and their wall time. For the decks the wall time of each run comes
+from the times of its files, summed over the mismatch samples. A bench
+must finish within a third of its time-out.
 
-The verdict of that run was `SIGNOFF OPEN` for signoff/remxo.toml: lock
-passed, the spec check passed 51 of its 52 items with the one failing row
-(search_distance) pending, and the three planted faults were caught (the
-swapped comparator fails function_tt, the detector's divider at half length
-fails the model's amplitude row with 262.5 to 265.5 mV, and the LSB kept on
-a reading above fails logic_bench). The three drawn cells' configurations
-gave `SIGNOFF PASS`, the ladder's planted layout fault caught by LVS. The
-whole `.ci/run` exited 0 after 68 minutes on 8 cores (333 CPU minutes). `signoff run signoff/remxo.toml --release` was started
-once on a clone and stopped after a minute, because it runs every bench
-again for about an hour; with rows open in signoff/pending it cannot give
-`SIGNOFF PASS`, and no release is cut.
+| Bench | Kind | tt | ss_cold | ff_hot | Time-out (min) | Within a third |
+|---|---|---|---|---|---|---|
+| top | command, 3 workers | 26.3 CPU, 23.6 wall | 26.3 CPU, 23.8 wall | 26.2 CPU, 23.7 wall | 45 | no |
+| model | command, up to 3 workers | 18.4 CPU, 17.8 wall | 18.7 CPU, 17.1 wall | 18.8 CPU, 17.3 wall | 45 | no |
+| model_trials | command, 3 workers | 3.0 CPU, 2.7 wall | 3.0 CPU, 2.7 wall | 2.9 CPU, 2.6 wall | 30 | yes |
+| noise | command | 0.3 CPU | 0.5 CPU | 0.3 CPU | 30 | yes |
+| core | deck | 4.9 wall | 5.1 wall | 9.3 wall | 30 | yes |
+| macro | deck | 4.1 wall | 3.3 wall | 3.1 wall | 30 | yes |
+| squarer | deck | 0.2 wall | 0.2 wall | 0.2 wall | 30 | yes |
+| ladder | deck, 41 runs at ss_cold and 41 at 1.0 V | 0.3 wall | 14.4 and 11.7 wall | 0.35 and 0.35 wall | 30 a run | yes |
+| cmp | deck, 41 runs at tt and ss_cold | 8.7 wall | 9.5 wall | 0.2 wall | 30 a run | yes |
+| pkdet | deck, 40 runs | 15.6 wall | 16.0 wall | | 30 a run | yes |
+
+The logic bench and the flow print no time of their own and were not
+timed in that run. The whole `.ci/run` took 39.8 minutes wall and 263 CPU minutes on 8
+cores, over the 30 minutes that CI aims at. Its longest path is the top
+bench, whose sequential warm-started search takes about 8 of its 24
+minutes, and the model bench, whose 9 ms start-up run at 1 ns follows the
+fits, the trials and the LOAD run.
+
+### 1.3 Open items
+
+Every row of the specification that is not met yet, and every part and
+finding not built yet, is listed with its reason in `signoff/pending`,
+which CI prints. These are the whole macro's reading below target at
+ff_hot, where the comparator's output rises in its reset phase (REMXO
+design failures, section 1.50), the comparator's offset sigma at ff_hot
+(3.08 mV over 40 samples, outside the row's corners), the worst start-up
+over the code range (12.2 ms in the logic bench's replay), the wall time
+of the top and model benches and of the whole CI run, the phase-noise
+stretch row (-134.8 to -135.0 dBc/Hz against -140, an estimate from
+.noise), three misses at corner crossings (the squarer's loop margin of
+43.5 deg at ss with bcs passives, a squarer bench that stops at ff with
+wcs passives, the core bench's settling guard at two crossings), and the
+core transistor's straps and the matching details of the drawn ladder and
+mirror, which the drawing of the remaining cells will mend.
+
+The verdict of the clean-clone run of revision 7dfc037 was `SIGNOFF OPEN`
+for signoff/remxo.toml: lock passed, the spec check passed 58 of its 59
+items with the one failing row (macro_reads_below at ff_hot) pending, and
+the three planted faults were caught (the swapped comparator fails
+macro_reads_above, the detector's divider at half length fails
+model_balance, and the LSB kept on a vote above fails logic_bench). The
+three drawn cells' configurations gave `SIGNOFF PASS`, the ladder's planted
+layout fault caught by LVS. The whole `.ci/run` exited 0 after 42.6
+minutes (280 CPU minutes); a short run of the short model bench at tt
+shared the machine for 3 minutes of it. Its figures equal those of the
+clean-clone run of revision 4bf9503 row for row, which ran on an idle
+machine and exited 2 on the same macro row before it was listed. No
+release is cut while rows stand in signoff/pending.
 
 ## 2 Use
 
