@@ -47,22 +47,25 @@ def run(command, log):
     return result
 
 
-def simulate(top, sources, work, plusargs=()):
-    image = work / f"{top}.vvp"
-    build = run(["iverilog", "-g2012", "-s", top, "-o", str(image)]
-                + [str(path) for path in sources], work / f"{top}.build.log")
+def simulate(top, sources, work, plusargs=(), name=None, extra_tops=()):
+    """Build top (and extra_tops) in Icarus and run it; return its output lines."""
+    name = name or top
+    image = work / f"{name}.vvp"
+    selected = [flag for module in [top, *extra_tops] for flag in ("-s", module)]
+    build = run(["iverilog", "-g2012", *selected, "-o", str(image)]
+                + [str(path) for path in sources], work / f"{name}.build.log")
     if build.returncode != 0:
         sys.stdout.write(build.stdout + build.stderr)
-        raise BenchError(f"{top}: iverilog failed")
+        raise BenchError(f"{name}: iverilog failed")
 
-    sim = run(["vvp", "-n", str(image)] + list(plusargs), work / f"{top}.log")
+    sim = run(["vvp", "-n", str(image)] + list(plusargs), work / f"{name}.log")
     lines = sim.stdout.splitlines()
     for line in lines:
         if line.startswith(SHOWN):
             print(line)
     if sim.returncode != 0:
         sys.stdout.write(sim.stdout + sim.stderr)
-        raise BenchError(f"{top}: vvp exited with {sim.returncode}")
+        raise BenchError(f"{name}: vvp exited with {sim.returncode}")
     return lines
 
 
@@ -97,21 +100,8 @@ def size(parameters, targets, work):
     lines += [f"  defparam logic_tb.dut.{name} = {value};" for name, value in parameters.items()]
     lines += ["endmodule", ""]
     override.write_text("\n".join(lines))
-    sources = [BENCH, override] + RTL
-    image = work / "logic_tb_sizing.vvp"
-    build = run(["iverilog", "-g2012", "-s", "logic_tb", "-s", "counts", "-o", str(image)]
-                + [str(path) for path in sources], work / "logic_tb_sizing.build.log")
-    if build.returncode != 0:
-        sys.stdout.write(build.stdout + build.stderr)
-        raise BenchError("sizing: iverilog failed")
-    sim = run(["vvp", "-n", str(image), "+sizing", f"+targets={targets}"], work / "logic_tb_sizing.log")
-    lines = sim.stdout.splitlines()
-    for line in lines:
-        if line.startswith(SHOWN):
-            print(line)
-    if sim.returncode != 0:
-        sys.stdout.write(sim.stdout + sim.stderr)
-        raise BenchError(f"sizing: vvp exited with {sim.returncode}")
+    lines = simulate("logic_tb", [BENCH, override] + RTL, work, ["+sizing", f"+targets={targets}"],
+                     name="logic_tb_sizing", extra_tops=["counts"])
     replays = [line for line in lines if line.startswith("replay")]
     if len(replays) != 4:
         raise BenchError(f"sizing: expected four replay lines, found {len(replays)}")

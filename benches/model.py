@@ -88,7 +88,7 @@ def main():
     best, chosen, drive = fitted.best_code(circuit, a_th)
     print(f"best_code = {best}")
     print(f"trial_amp_mv = {chosen['gate'] * 1e3:.2f}")
-    balance = fitted.balance_at(circuit, best, drive)
+    trial_balance = fitted.balance_at(circuit, best, drive)
 
     # the crystal at the best code, without the logic and after a LOAD
     # start with it; the LOAD run's comparator takes its threshold from
@@ -119,8 +119,8 @@ def main():
     # threshold taken from a steady sine would put the search about 1 LSB
     # high, and the run without the logic settles 0.1 % under the LOAD run,
     # as much as the last trial's margin.
-    threshold_v = a_th - (balance - with_logic)
-    print(f"note: trials balance at {balance * 1e3:.2f} mV at code {best}; comparator at {threshold_v * 1e3:.2f} mV "
+    threshold_v = a_th - (trial_balance - with_logic)
+    print(f"note: trials balance at {trial_balance * 1e3:.2f} mV at code {best}; comparator at {threshold_v * 1e3:.2f} mV "
           f"of the detector's reading, noise sigma {noise * 1e3:.2f} mV, clock {fitted.CLOCK_HZ / 1e6:.4f} MHz")
 
     # power-up beside the agreement trials
