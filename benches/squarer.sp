@@ -23,17 +23,21 @@ XB    y     out vddb 0 sg13g2_buf_1
 CY    y     0  10f
 
 * ---------------------------------------------------------------
-* Self-bias loop opened for AC
+* Self-bias loop return ratio
 * ---------------------------------------------------------------
-* LB closes the loop at DC and opens it at AC. CB injects the test
-* signal at the far end of R_F.
+* Y also carries R_F and node A, so the loop is broken at Y-F by a
+* 0 V source that keeps every load in place. One copy takes a series
+* voltage there and one a shunt current, and Middlebrook's double
+* injection combines the two.
 VDDL  vddl  0 {vdd}
 VINL  xil   0 {vin_dc}
-XLOOP xil   outl yl fl vddl vddl 0 remxo_squarer_loop
-XBL   ybl   outl vddl 0 sg13g2_buf_1
-LB    yl    fl 1g
-CB    fl    inj 1
-VAC   inj   0 DC 0 AC 1
+XLV   xil   outv yv fv vddl vddl 0 remxo_squarer_loop
+XBV   ybv   outv vddl 0 sg13g2_buf_1
+VTV   fv    yv   DC 0 AC 1
+XLI   xil   outi yi fi vddl vddl 0 remxo_squarer_loop
+XBI   ybi   outi vddl 0 sg13g2_buf_1
+VTI   fi    yi   DC 0 AC 0
+ITI   0     yi   DC 0 AC 1
 
 .control
 set wr_singlescale
@@ -42,7 +46,9 @@ option numdgt=7
 
 * loop gain and phase margin
 ac dec 40 1k 10g
-let lg   = -v(yl)/v(fl)
+let tv   = -v(yv)/v(fv)
+let ti   = (1 + i(VTI))/(-i(VTI))
+let lg   = (tv*ti - 1)/(tv + ti + 2)
 let lgm  = abs(lg)
 let lgp  = 180/pi*cph(lg)
 meas ac f_unity when lgm=1 fall=1

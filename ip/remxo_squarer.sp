@@ -11,7 +11,7 @@
 
 * input coupling and self-bias
 XC1  IN A     cap_cmim w=12.9u l=12.9u                                       ; 250 fF, passes 210 of 320 mV to A and loads XI with about 70 fF
-XR1  F  A VSS rhigh    w=0.5u  l=1840u b=0                                   ; 5 MOhm, loop phase margin 53 deg at ss_cold, 60 deg at tt
+XR1  F  A VSS rhigh    w=0.5u  l=1840u b=0                                   ; 5 MOhm, loop phase margin 45.3 deg at ss_cold, 51.6 deg at tt
 
 * With EN low A is pulled to VDD, so every stage sits at a rail and only
 * R_F carries 0.24 uA.
