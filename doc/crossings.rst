@@ -25,6 +25,15 @@ were left out (``--samples 0``), so the comparator's offset below is the
 nominal one. The comparator's enable clear of Q and the mirror layout's
 clean-up came after this run and were not rerun here.
 
+The squarer bench was run again alone, after it was changed to read the
+self-bias loop's return ratio by double injection, as
+
+    signoff sim crossings/remxo_crossings.toml squarer --corner ... --samples 0 -j 4
+
+on a clean clone of revision c0cee8a, at these crossings and at tt,
+ss_cold and ff_hot. The duty and squarer margin columns below come from
+that run.
+
 The crossing corners are given in the table below.
 
 .. list-table::
@@ -103,7 +112,7 @@ extracted core transistor, mirror and ladder.
      - 24.2
      - 395.3
      - 49.8
-     - 52.3
+     - **44.7**
    * - ff_hot_low
      - 64.2
      - 132
@@ -115,7 +124,7 @@ extracted core transistor, mirror and ladder.
      - 24.9
      - 401.6
      - 49.7
-     - 57.2
+     - 48.6
    * - ff_cold_high
      - 66.1
      - 208
@@ -127,7 +136,7 @@ extracted core transistor, mirror and ladder.
      - 24.4
      - 414.1
      - 49.5
-     - 68.4
+     - 59.8
    * - sf_cold_low
      - 67.2
      - 164
@@ -139,7 +148,7 @@ extracted core transistor, mirror and ladder.
      - 24.6
      - 407.8
      - 49.9
-     - 56.1
+     - 48.4
    * - sf_hot_low
      - 65.4
      - 138
@@ -151,7 +160,7 @@ extracted core transistor, mirror and ladder.
      - 24.1
      - 401.6
      - 50.2
-     - 54.1
+     - 46.2
    * - fs_cold_low
      - 67.3
      - 164
@@ -163,7 +172,7 @@ extracted core transistor, mirror and ladder.
      - 24.9
      - 407.8
      - 48.8
-     - 58.3
+     - 50.1
    * - fs_hot_low
      - 66.6
      - 123
@@ -175,7 +184,7 @@ extracted core transistor, mirror and ladder.
      - 24.7
      - 398.4
      - 49.1
-     - 56.3
+     - 47.8
    * - ss_cold_bcs
      - 65.3
      - 192
@@ -187,7 +196,7 @@ extracted core transistor, mirror and ladder.
      - 24.8
      - 410.9
      - 49.3
-     - **43.5**
+     - **37.8**
    * - ff_hot_wcs
      - 69.9
      - 104
@@ -198,8 +207,8 @@ extracted core transistor, mirror and ladder.
      - 87.5
      - 24.9
      - 401.6
-     - no value
-     - 72.9
+     - 50.0
+     - 64.4
 
 Every comparator run decided both ways at 10 mV and held OUT through the
 reset phase, and the ladder's radix stayed within 1.772 to 1.783 and the
@@ -208,16 +217,11 @@ ladder input at least 54 mV above its sink's need.
 3 Misses
 ========
 
-Three crossings miss a row, and each is listed in ``signoff/pending``:
+Four crossings miss a row, and each is listed in ``signoff/pending``:
 
-- The squarer's self-bias loop has 43.5 deg of phase margin at ss_cold_bcs,
-  under the 45 deg of its row. Its cause has not been analysed, and it is
-  not mended yet.
-- The squarer bench stopped at ff_hot_wcs with "timestep too small" at the
-  coupling capacitor of the loop-opening copy of the squarer, which carries
-  a 1 GH inductor and a 1 F capacitor, so the duty cycle and start-up there
-  have no value. The bench needs its loop-gain copy kept out of the
-  transient.
+- The squarer's self-bias loop has 44.7 deg of phase margin at ss_hot_low
+  and 37.8 deg at ss_cold_bcs, under the 45 deg of its row. Its cause has
+  not been analysed, and it is not mended yet.
 - The core bench's own settling guard, the change of XO's and XI's DC
   between its last two windows, read 2.29 mV at fs_hot_low and 3.66 mV at
   ff_hot_wcs against its 2 mV. The other core figures there are met, but

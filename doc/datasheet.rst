@@ -687,12 +687,10 @@ their reasons in signoff/pending, which CI prints.
    * - Phase noise at 1 kHz (stretch, at most -140 dBc/Hz)
      - -135.0 dBc/Hz at ff_hot, an estimate from .noise
      - Flicker noise of the mirror pulls the frequency through C0.
-   * - Squarer loop phase margin at ss, 1.08 V, -40 C, bcs passives
-     - 43.5 deg, schematic (``make crossings``)
-     - Under 45 deg at this crossing, not mended.
-   * - Squarer bench at ff, 1.32 V, 85 C, wcs passives
-     - no value (``make crossings``)
-     - The loop-opening copy stops with a time step too small.
+   * - Squarer loop phase margin at ss, 1.08 V, 85 C, wcs passives, and
+       at ss, 1.08 V, -40 C, bcs passives
+     - 44.7 and 37.8 deg, schematic (squarer bench at the crossings)
+     - Under 45 deg at these crossings, not mended.
    * - Core bench settling guard at two crossings
      - 2.29 and 3.66 mV against 2 mV (``make crossings``)
      - Not mended.

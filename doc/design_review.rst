@@ -350,3 +350,9 @@ work began. Each finding is covered as the table gives.
      - The short model bench prints the model's balance amplitude at its
        own best code, with a project row of 320 to 480 mV.
      - Fault pkdet_divider_half fails row model_balance.
+   * - BR-8
+     - The squarer bench opened the self-bias loop with Y unloaded and read
+       its margin 7 to 9 deg high.
+     - major
+     - Return ratio by double injection at the Y-F break.
+     - Row squarer_stability and the loop test on a known stand-in.

@@ -652,3 +652,27 @@ with about 5 ns of hold margin, which is why the top bench's whole-circuit
 runs read no wrong decision at ff_hot. Reading the bench's windows 2 us
 later still found mid-level CMP at the edges at ff_hot. The cause in the
 comparator has not been found yet, and the row stays listed as unmet.
+
+1.51 Squarer loop margin read with Y unloaded
+---------------------------------------------
+
+The squarer bench opened the self-bias loop with a 1 GH inductor between
+Y and F and drove F through a 1 F capacitor. In that opened loop Y drove
+only the second inverter, while in the closed loop it also carries R_F,
+with its distributed capacitance, and node A. That load adds phase lag at
+Y near the crossover (1.3 to 2.8 MHz), so the bench read the margin 7 to
+9 deg high: 60.08, 52.61 and 63.58 deg at tt, ss_cold and ff_hot in the
+sign-off run of revision 7dfc037, and 43.5 deg at ss_cold_bcs in the
+corner crossings. The bench now breaks the loop at Y-F with a 0 V source
+in two copies, one driven by a series voltage and one by a shunt current,
+and Middlebrook's double injection combines the two, so every load stays
+in place. On a clean clone of revision c0cee8a it reads 51.55, 45.34 and
+54.45 deg at the three corners, 44.7 deg at ss_hot_low and 37.8 deg at
+ss_cold_bcs. A replica of R_F and node A hung on the old break read
+51.56 deg at tt, and the double injection's figures moved by less than
+0.01 deg at 400 points a decade and a relative tolerance of 1e-5 (ss_cold,
+ss_hot_low and ss_cold_bcs). The row still holds at the three corners, by
+0.34 deg at ss_cold, and the two crossings under 45 deg stay listed as
+unmet. Without the inductor and capacitor in its transient, the bench now
+also runs at ff_hot_wcs, where the old copy had stopped with "timestep too
+small", and reads 50.0 % duty there.

@@ -35,7 +35,10 @@ The table below gives every row's figure at the three corners (tt at 1.2 V
 and 27 C, ss_cold at 1.08 V and -40 C, ff_hot at 1.32 V and 85 C). The
 figures come from the sign-off run `signoff run signoff/remxo.toml` that
 `.ci/run` made on a clean clone of revision 7dfc037, read from its run
-folders. The core transistor, the mirror and the ladder are drawn, and
+folders, except the three squarer rows, which come from `signoff sim
+crossings/remxo_crossings.toml squarer` on a clean clone of revision
+c0cee8a, whose bench reads the self-bias loop's return ratio by double
+injection. The core transistor, the mirror and the ladder are drawn, and
 every bench simulates them from their extracted layout (capacitance only).
 The detector, comparator and squarer are schematic transistors with
 estimated wire loads, so the sign-off marks the benches that hold them
@@ -54,11 +57,11 @@ figures by function.
 | Steady gate amplitude at the searched code (mV) | top | 429.9 | 431.8 | 427.9 | 320 to 480 |
 | Small-signal negative resistance at the code (ohm) | top | 276.4 | 296.8 | 270.2 | at least 240 |
 | Supply current at the code (uA) | top | 247.2 |  |  | at most 400 (tt) |
-| Squarer duty cycle (%) | squarer | 49.55 | 49.60 | 49.98 | 45 to 55 |
+| Squarer duty cycle (%) | squarer | 49.54 | 49.61 | 49.99 | 45 to 55 |
 | Core servo phase margin, lower of code 0 and 1023 (deg) | core | 66.71 | 67.89 | 64.59 | at least 45 |
 | Core bias start-up (us) | core | 36.92 | 55.22 | 26.99 | at most 100 |
-| Squarer loop phase margin (deg) | squarer | 60.08 | 52.61 | 63.58 | at least 45 |
-| Squarer start-up (us) | squarer | 9.89 | 9.89 | 9.9 | at most 100 |
+| Squarer loop phase margin, return ratio (deg) | squarer | 51.55 | 45.34 | 54.45 | at least 45 |
+| Squarer start-up (us) | squarer | 9.89 | 9.89 | 9.90 | at most 100 |
 | Phase noise at 1 kHz, an estimate from .noise (dBc/Hz) | noise | -134.9 | -134.8 | -135.0 | at most -140 (stretch) |
 | Searched code, transistors | top | 360 | 645 | 208 |  |
 | Searched code, model | model | 304 | 562 | 154 |  |
@@ -182,9 +185,10 @@ design failures, section 1.50), the comparator's offset sigma at ff_hot
 over the code range (12.2 ms in the logic bench's replay), the wall time
 of the top and model benches and of the whole CI run, the phase-noise
 stretch row (-134.8 to -135.0 dBc/Hz against -140, an estimate from
-.noise), three misses at corner crossings (the squarer's loop margin of
-43.5 deg at ss with bcs passives, a squarer bench that stops at ff with
-wcs passives, the core bench's settling guard at two crossings), and the
+.noise), misses at four corner crossings (the squarer's loop margin of
+44.7 deg at ss, 1.08 V, 85 C with wcs passives and 37.8 deg at ss, 1.08 V,
+-40 C with bcs passives, and the core bench's settling guard at two
+crossings), and the
 core transistor's straps and the matching details of the drawn ladder and
 mirror, which the drawing of the remaining cells will mend.
 
