@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from remxo import spice
+from remxo.spice import BenchError
 
 ROOT = spice.ROOT
 
@@ -19,6 +20,7 @@ R_OUT  = 1e6
 C_Y    = 0.5e-12
 R_F    = 1e6
 C_A    = 1e-12
+FIGURES = ("loop_dc_gain", "f_unity_mhz", "pm_deg")
 
 
 def stand_in(gm):
@@ -79,12 +81,8 @@ def run_loop(tmp_path, gm=GM):
     (tmp_path / "loop.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    spice.check_log("loop", result.returncode, result.stdout, tmp_path / "loop.sp")
+    return spice.echoed("loop", result.stdout, FIGURES)
 
 
 # ---------------------------------------------------------------
@@ -114,8 +112,8 @@ def test_bench_margin_follows_the_loop_gain(tmp_path):
 
 
 def test_bench_prints_no_margin_for_a_loop_without_unity_gain(tmp_path):
-    figures = run_loop(tmp_path, gm=0.5 / R_OUT)
-    assert "pm_deg" not in figures
+    with pytest.raises(BenchError):
+        run_loop(tmp_path, gm=0.5 / R_OUT)
 
 
 def test_garbled_bench_text_is_refused(tmp_path):
